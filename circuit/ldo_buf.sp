@@ -3,7 +3,7 @@
 * Ports: VIN (supply), VSS (ground), BUF (M8's drain = gate; Ms2's drain SNS2 lands on this net),
 *        PB (PMOS bias: the unit sg13_hv_pmos w=2u l=2u sources 1.0 uA).
 * Junction areas: as/ad left at 0; the kit computes them from w and ng.
-.subckt ldo_buf VIN VSS BUF PB
+.subckt ldo_buf VIN VSS BUF CXC PB
 * M8: W/L = 5 (one 5 um x 1 um finger): weak inversion on the 3 uA floor (gm8 ~ I/nUT, as at
 * W/L = 20), but deeper into moderate/strong inversion at 100 uA (50 mA load), so gm8 there
 * grows as sqrt(I) and not as I. That lowers the heavy-load gain of the buffer path
@@ -20,4 +20,7 @@ XM8 BUF BUF VSS VSS sg13_hv_nmos w=5u l=1u ng=1
 * goes as gm(Ms2)/gm8 and must stay closed past the 4.7 uF crossover at zero load. 3 uA is the
 * balance of the loop runs (6 uA: 0 mA / 4.7 uF V1-break margin ~21 deg short; 2 uA: 22 uF short).
 XMF BUF PB VIN VIN sg13_hv_pmos w=6u l=2u ng=3
+* Rzc: 1.68 Mohm, minimum-width rppd (0.5 um, 6462 sq: least area and parasitic per ohm),
+* on the buffer side so its distributed capacitance loads BUF and CXC, not V1.
+XRZC BUF CXC VSS rppd w=0.5u l=3230.8u b=0
 .ends ldo_buf

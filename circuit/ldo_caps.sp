@@ -19,7 +19,7 @@
 * (0 mA inner loop, 50 mA) want a small Rzc. Rzc x1.2 and Cc 14 -> 20 units buy the 22 uF point
 * (ff_hot 38.5 -> 46.9 deg); ldo_buf's smaller M8 pays the ss_cold 4.7 uF points back (45.6, 54.5).
 * Plates: bottom plates (MINUS) on the low-impedance side (VOUT; CXC behind Rzc), tops on CXF, V1.
-.subckt ldo_caps VOUT BUF CFN V1 VSS
+.subckt ldo_caps VOUT BUF CXC CFN V1 VSS
 * Cf: 60 units = 56.4 pF
 XCF1 CXF VOUT cap_cmim w=25u l=25u
 XCF2 CXF VOUT cap_cmim w=25u l=25u
@@ -105,9 +105,6 @@ XCC17 V1 CXC cap_cmim w=25u l=25u
 XCC18 V1 CXC cap_cmim w=25u l=25u
 XCC19 V1 CXC cap_cmim w=25u l=25u
 XCC20 V1 CXC cap_cmim w=25u l=25u
-* Rzc: 1.68 Mohm, minimum-width rppd (0.5 um, 6462 sq: least area and parasitic per ohm),
-* on the buffer side so its distributed capacitance loads BUF and CXC, not V1.
-XRZC BUF CXC VSS rppd w=0.5u l=3230.8u b=0
 * Cs: 9 um x 9 um cap_cmim, ~0.12 pF across Rzc (pole-zero 1/(2 pi Rzc Cs) ~ 0.8 MHz; a larger Cs
 * helps the 0 mA / 4.7 uF inner loop but costs 10 to 25 deg at 50 mA / 4.7 uF, ss_cold).
 XCS CXC BUF cap_cmim w=9u l=9u

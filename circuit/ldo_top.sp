@@ -9,8 +9,8 @@ XDIV  VINA VSS VOUT FBD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ldo_div
 XDRV  VINA VSS V1D VG PB NB PD                      ldo_drv
 XSNS  VINA VG BUF                                   ldo_sense
 XPASS VINP VSS VG VOUTP NB PD                       ldo_pass
-XBUF  VINA VSS BUF PB                               ldo_buf
-XCAPS VOUT BUF CFN V1A VSS                          ldo_caps
+XBUF  VINA VSS BUF CXC PB                           ldo_buf
+XCAPS VOUT BUF CXC CFN V1A VSS                      ldo_caps
 XWIRE VIN VINA VINP VOUT VOUTP VG V1A FBA CFN BUF VSS ldo_wireload
 .ends ldo_core
 

@@ -28,7 +28,7 @@ VV1 v1s v1 0
 XDRV vin1 0 v1 vg PB NB pd ldo_drv
 XSNS vin1 vg buf ldo_sense
 XPASS vin1 0 vg vout NB pd ldo_pass
-XBUF vin1 0 buf PB ldo_buf
+XBUF vin1 0 buf cxc PB ldo_buf
 VO vout 0 1.2
 IVG 0 vg 0
 * --- copy 2: V1 driven by a current (a saturated error amplifier) to read the clamps
@@ -37,7 +37,7 @@ ICL 0 v1c 0
 XDRV2 vin2 0 v1c vgc PB NB pdc ldo_drv
 XSNS2 vin2 vgc bufc ldo_sense
 XPASS2 vin2 0 vgc voutc NB pdc ldo_pass
-XBUF2 vin2 0 bufc PB ldo_buf
+XBUF2 vin2 0 bufc cxc2 PB ldo_buf
 VOC voutc 0 1.2
 * --- copy 3: Mp held off (VG = VIN) for its off current; bleeder read beside it
 VIN3 vin3 0 {vdd}

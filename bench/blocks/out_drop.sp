@@ -17,7 +17,7 @@ IEA v1 0 2u
 XDRV vin1 0 v1 vg PB NB pd ldo_drv
 XSNS vin1 vg buf ldo_sense
 XPASS vin1 0 vg vout NB pd ldo_pass
-XBUF vin1 0 buf PB ldo_buf
+XBUF vin1 0 buf cxc PB ldo_buf
 * the load: 50 mA (the divider's 4 uA included in the margin)
 ILOAD vout 0 50m
 .control
