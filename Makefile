@@ -4,12 +4,15 @@
 #   make bench B=NAME C=CORNER [AT=iload=0.05,cout=22e-6]   one bench at one corner while designing
 #   make block D=bench/blocks/DECK.sp C=CORNER              one block bench at one corner
 #   make test                the Python tests alone
+#   make layout [CELLS=ldo_ea]                              the drawn blocks, to build/gds/CELL.gds
 CONFIG := signoff/ldo.toml
 B ?= startup
 C ?= tt
 AT ?=
+CELLS ?=
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: sim check test bench block clean
+.PHONY: sim check test bench block layout clean
 
 sim:
 	signoff sim $(CONFIG) startup --corner tt
@@ -25,6 +28,9 @@ bench:
 
 block:
 	bench/blocks/run $(D) $(C)
+
+layout:
+	$(PYTHON_EXE) layout/core.py $(CELLS)
 
 clean:
 	rm -rf build

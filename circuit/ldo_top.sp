@@ -11,7 +11,7 @@ XSNS  VINA VG BUF                                   ldo_sense
 XPASS VINP VSS VG VOUTP NB PD                       ldo_pass
 XBUF  VINA VSS BUF CXC PB                           ldo_buf
 XCAPS VOUT BUF CXC CFN V1A VSS                      ldo_caps
-XWIRE VIN VINA VINP VOUT VOUTP VG V1A FBA CFN BUF VSS ldo_wireload
+XWIRE VIN VINA VINP VOUT VOUTP VG V1A FBA CFN BUF CXC VSS ldo_wireload
 .ends ldo_core
 
 .subckt ldo_top VIN VSS VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
