@@ -1,13 +1,9 @@
-* ldo_top: gloam-rail, the whole regulator (hand-written). Not a listed cell: benches include it.
-* ldo_core wires the leaf cells. Its two loop nodes each come out as a pair of ports, FB
-* (divider side FBD, amplifier side FBA) and V1 (amplifier side V1A, driver side V1D), so that the
-* stability bench can break the loop at either point; ldo_top joins each pair, and every other bench
-* uses ldo_top. Estimated wire loads stand in ldo_wireload (circuit/wireload.sp), outside every leaf.
+* ldo_top: the regulator; ldo_core brings fb and v1 out as pairs so that the loop can be broken
 .subckt ldo_core VIN VSS VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 FBD FBA V1A V1D
 XEA   VINA VSS VREF FBA V1A CFN IBIAS PB NB          ldo_ea
 XDIV  VINA VSS VOUT FBD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ldo_div
 XDRV  VINA VSS V1D VG PB NB PD                      ldo_drv
-XSNS  VINA VG BUF                                   ldo_sense
+XSNS  VINP VG BUF                                   ldo_sense
 XPASS VINP VSS VG VOUTP NB PD                       ldo_pass
 XBUF  VINA VSS BUF CXC PB                           ldo_buf
 XCAPS VOUT BUF CXC CFN V1A VSS                      ldo_caps
