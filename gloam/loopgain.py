@@ -19,7 +19,8 @@ impedance Zin, whatever their ratio. T is positive and real at low frequency for
 Margins: at every crossing of |T| = 1 the phase margin is 180 deg plus the phase of T, unwrapped from
 the lowest frequency; a break's margin is the worst over its crossings, and pm_deg is the worst over
 the breaks. The gain margin is -20 log10 |T| where the unwrapped phase first reaches -180 deg above
-the first crossing. A loop whose gain never reaches 1, or is still above 1 at the highest frequency,
+the first crossing. The least margin below the first crossing (180 deg plus the lowest phase where
+the gain is still above 1) shows a conditionally stable loop. A loop whose gain never reaches 1, or is still above 1 at the highest frequency,
 has no margin to give: that is an error, not a pass.
 """
 
@@ -89,8 +90,12 @@ def margins(freq, t):
             x = a / (a - b) if a != b else 0.0
             gm_db = -(mag_db[k] + x * (mag_db[k + 1] - mag_db[k]))
             break
+    below = freq <= f1
+    pm_below = float(np.min(180.0 + phase[below])) if np.any(below) else crossings[0][1]
+    pm_below = min(pm_below, crossings[0][1])
     return {
         "crossings": crossings,
+        "pm_below_deg": pm_below,
         "pm_deg": min(pm for _, pm in crossings),
         "ugf_hz": crossings[0][0],
         "gm_db": gm_db,
@@ -119,12 +124,14 @@ def main(argv):
         print(f"pm_{tag}_deg = {m['pm_deg']:.3f}")
         print(f"ugf_{tag}_hz = {m['ugf_hz']:.6g}")
         print(f"crossings_{tag} = {len(m['crossings'])}")
+        print(f"pm_below_{tag}_deg = {m['pm_below_deg']:.3f}")
         if m["gm_db"] is not None:
             print(f"gm_{tag}_db = {m['gm_db']:.3f}")
         if worst is None or m["pm_deg"] < worst["pm_deg"]:
             worst = m
     print(f"pm_deg = {worst['pm_deg']:.3f}")
     print(f"ugf_hz = {results[0]['ugf_hz']:.6g}")
+    print(f"pm_below_deg = {min(m['pm_below_deg'] for m in results):.3f}")
     gms = [m["gm_db"] for m in results if m["gm_db"] is not None]
     if gms:
         print(f"gm_db = {min(gms):.3f}")

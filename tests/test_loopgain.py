@@ -116,3 +116,26 @@ def test_loop_that_never_reaches_unity_fails():
     vf, vr, ip = tian_data(FREQ, lambda f: two_pole(f, a0=0.5))
     with pytest.raises(loopgain.LoopError):
         loopgain.margins(FREQ, loopgain.tian_loop_gain(vf, vr, ip))
+
+
+def test_phase_dip_below_the_crossover():
+    # three poles at 10 Hz and a double zero at 1 kHz: the phase sinks near -250 deg well below
+    # the crossover and comes back, so the margin at the crossing alone hides it
+    loop = lambda f: 2e6 * (1 + 1j * f / 1e3) ** 2 / ((1 + 1j * f / 10.0) ** 3 * (1 + 1j * f / 1e7))
+    vf, vr, ip = tian_data(FREQ, loop, zout=1.0)
+    m = loopgain.margins(FREQ, loopgain.tian_loop_gain(vf, vr, ip))
+    scale = 1e6 / (1e6 + 1.0)
+    pm, fc = exact_pm(loop, scale)
+    fine = np.logspace(0, math.log10(fc), 20001)
+    phase = np.degrees(np.unwrap(np.angle(loop(fine))))
+    expect = 180 + phase.min()
+    assert m["pm_below_deg"] == pytest.approx(expect, abs=1.0)
+    assert m["pm_below_deg"] < 0 < m["pm_deg"]
+    assert m["pm_deg"] == pytest.approx(pm, abs=0.5)
+
+
+def test_no_dip_leaves_the_crossing_margin():
+    loop = lambda f: two_pole(f, p2=1e4)
+    vf, vr, ip = tian_data(FREQ, loop)
+    m = loopgain.margins(FREQ, loopgain.tian_loop_gain(vf, vr, ip))
+    assert m["pm_below_deg"] == pytest.approx(m["pm_deg"], abs=0.5)
