@@ -1,8 +1,8 @@
-* gloam-rail supply rejection: 50 mA, VIN = 1.8 V (fixed by the specification), COUT = cout.
-* AC of 1 on the supply source; PSR = -20 log10 |VOUT/VS| at 1 kHz and 100 kHz.
+* gloam-rail supply rejection at 50 mA, vin 1.8 V
 .include $ROOT/circuit/ldo_top.sp
 .include $ROOT/circuit/wireload.sp
 .include $ROOT/bench/fixture.sp
+* supply fixed at every corner, not vdd
 .param vps={1.8+0}
 VSUP VS 0 DC {vps} AC 1
 XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_fixture code=16 cout={cout}

@@ -8,9 +8,8 @@ RVINA VIN VINA 2                                            $ narrow branch to t
 
 * signal runs
 CVG VG VSS 0.3p                                             $ gate bus across the 2 mm pass array
-CV1 V1 VSS 120f                                             $ 300 um run and the strap into the cc group
+CV1 V1 VSS 30f                                              $ ~300 um run from the amplifier to the driver and the cc group
 CFB FB VSS 30f
 CCFN CFN VSS 30f
 CBUF BUF VSS 30f
-CCXC CXC VSS 256f                                           $ cc's bottom plates, 32 units of metal5 over substrate
 .ends ldo_wireload

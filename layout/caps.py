@@ -3,12 +3,13 @@ import gdstk
 import kit
 
 # unit counts, may follow the loop design
-CF_UNITS = 60
-CC_UNITS = 20
+CF_UNITS = 96
+CC_UNITS = 32
 
-COLUMNS = 8               # active columns, dummies aside
+COLUMNS = 16              # active columns, dummies aside
 CC_COLUMNS = 4            # cc block width, on the west edge
 UNIT = 25.0
+CS = 13.0
 PITCH = 30.0
 RING = 1.0
 MARGIN = 2.0              # tie ring to nearest metal
@@ -55,14 +56,14 @@ def viagrid(cell, x0, y0, x1, y1):
 def draw():
     cell = gdstk.Cell("ldo_caps")
     unit = kit.bare(kit.pcell("cmim", "unit", w=um(UNIT), l=um(UNIT)), "caps_unit")
-    cs = kit.bare(kit.pcell("cmim", "cs", w="9u", l="9u"), "caps_cs")
+    cs = kit.bare(kit.pcell("cmim", "cs", w=um(CS), l=um(CS)), "caps_cs")
     rzf = kit.bare(kit.pcell("rppd", "rzf", w="1u", l="230.8u", b=0), "caps_rzf")
     tm1 = kit.bare(kit.pcell("via_stack", "m1tm1", b_layer="Metal1", t_layer="TopMetal1"), "caps_m1tm1")
     site = groups()
 
     # west strip: cs, rzf, then the array
     cs_x = RING + MARGIN + 1.0 + 0.6
-    rzf_x = cs_x + 9.6 + 3.0
+    rzf_x = cs_x + CS + 0.6 + 3.0
     x0 = rzf_x + 1.2 + 3.0 + TAB
     y0 = RING + MARGIN + 1.0 + TAB
     span_x = (COLUMNS + 1) * PITCH + UNIT
@@ -154,17 +155,17 @@ def draw():
     x = origin(1, cxc_row)[0]
     kit.rect(cell, "Metal5", 0.0, cxc_y - ROUTE / 2, x + hi, cxc_y + ROUTE / 2)
     kit.port(cell, "Metal5", "CXC", 0.5, cxc_y)
-    cs_y = cxc_y - 1.5 - 1.5 - 9.6
+    cs_y = cxc_y - 1.5 - 1.5 - CS - 0.6
     cell.add(gdstk.Reference(cs, (cs_x, cs_y)))
-    pad = cs_x + 4.5
+    pad = cs_x + CS / 2
     kit.rect(cell, "Metal5", pad - 1.5, cxc_y - 1.5, pad + 1.5, cxc_y + 1.5)
     kit.rect(cell, "TopMetal1", pad - 1.5, cxc_y - 1.5, pad + 1.5, cxc_y + 1.5)
     viagrid(cell, pad - 1.5, cxc_y - 1.5, pad + 1.5, cxc_y + 1.5)
-    kit.rect(cell, "TopMetal1", pad - 1.0, cs_y + 8.0, pad + 1.0, cxc_y)
+    kit.rect(cell, "TopMetal1", pad - 1.0, cs_y + CS - 1.0, pad + 1.0, cxc_y)
 
     # buf: bottom plate of cs
-    kit.rect(cell, "Metal5", 0.0, cs_y + 2.0, cs_x, cs_y + 7.0)
-    kit.port(cell, "Metal5", "BUF", 0.5, cs_y + 4.5)
+    kit.rect(cell, "Metal5", 0.0, cs_y + CS / 2 - 2.5, cs_x, cs_y + CS / 2 + 2.5)
+    kit.port(cell, "Metal5", "BUF", 0.5, cs_y + CS / 2)
 
     # cxf: cf top plates out west onto rzf's north head
     x = origin(1, cxf_row)[0]

@@ -1,14 +1,11 @@
-* div_iq: ldo_div currents drawn from VOUT and from VIN, from a transient
-* VOUT held at 1.2 V; the trim pins are driven through 1 kohm with 100 ns edges. The code steps
-* 16 -> 15 at 2 us (every bit toggles) and back at 12 us; the static currents are averaged over
-* 8 to 10 us and 18 to 20 us; the inverters' switching charge and FB's settling are printed too.
+* div_iq: ldo_div supply currents and a code change, vout held at 1.2 V
 .include kit.inc
 .include @ROOT@/circuit/ldo_div.sp
 .option method=gear reltol=1e-4
 
 VIN  vin  0 {vdd}
 VOUT vout 0 1.2
-* code 16 = 10000b; at 2 us the bits go to 01111b (code 15), at 12 us back
+* code 16, then 15 from 2 us to 12 us so that every bit toggles, 100 ns edges
 VT4 t4s 0 PWL(0 {vdd} 2u {vdd} 2.1u 0 12u 0 12.1u {vdd})
 VT3 t3s 0 PWL(0 0 2u 0 2.1u {vdd} 12u {vdd} 12.1u 0)
 VT2 t2s 0 PWL(0 0 2u 0 2.1u {vdd} 12u {vdd} 12.1u 0)
@@ -20,7 +17,7 @@ RT2 t2s trim2 1k
 RT3 t3s trim3 1k
 RT4 t4s trim4 1k
 XDIV vin 0 vout fb trim0 trim1 trim2 trim3 trim4 ldo_div
-CFB fb 0 1p   ; EA input pair gate
+CFB fb 0 1p   ; ea input pair gate
 
 .control
 set num_threads=1
@@ -28,14 +25,16 @@ save vin#branch vout#branch fb
 tran 5n 20u
 let ivout = -vout#branch
 let ivin = -vin#branch
+* static currents at codes 15 and 16
 meas tran iout15 avg ivout from=8u to=10u
 meas tran iin15 avg ivin from=8u to=10u
 meas tran iout16 avg ivout from=18u to=20u
 meas tran iin16 avg ivin from=18u to=20u
+* inverter switching charge
 meas tran qin integ ivin from=1.9u to=4u
 meas tran fb15 avg v(fb) from=8u to=10u
 meas tran fb16 avg v(fb) from=18u to=20u
-* FB settles to within 0.1 mV (1/25 of a code step) of its final value
+* fb settled within 0.1 mV, 1/25 of a code step
 let dfb = abs(v(fb) - fb15)
 meas tran tset15 when dfb=1e-4 fall=last from=2u to=10u
 let iout_ua = iout16*1e6

@@ -1,14 +1,10 @@
-* div_mux: ldo_div mux resistance per level and Thevenin resistance at FB
-* Small signal at the operating point (no DC current in the mux, as in use): a 1 A AC test
-* current into FB at 1 Hz; each level's resistance is the AC drop across its on switch.
-* (A DC test current would lift the tap: 1 uA x 73 kohm = 73 mV, and read a weaker switch.)
-* Paths: code 16 and 15 (taps at 0.4 V, the case the 2 kohm limit names), codes 0 and 31.
-* Main corner ss_cold (VIN 1.6 V); the deck then repeats code 16 at VIN 1.4 V (dropout corner).
+* div_mux: ldo_div mux resistance per level and thevenin resistance at fb
 .include kit.inc
 .include @ROOT@/circuit/ldo_div.sp
 
 VIN  vin  0 {vdd}
 VOUT vout 0 1.2
+* trim code as a bench voltage, bits through 1 kohm
 VCODE code 0 16
 BT0 s0 0 V = v(vin) * (floor((v(code)+0.25)/1)  - 2*floor((v(code)+0.25)/2))
 BT1 s1 0 V = v(vin) * (floor((v(code)+0.25)/2)  - 2*floor((v(code)+0.25)/4))
@@ -21,11 +17,13 @@ RT2 s2 trim2 1k
 RT3 s3 trim3 1k
 RT4 s4 trim4 1k
 XDIV vin 0 vout fb trim0 trim1 trim2 trim3 trim4 ldo_div
+* the test current is 1 A ac at 1 Hz with no dc part, because a dc current would lift the taps
+* (1 uA x 73 kohm = 73 mV) and read a weaker switch. each level reads as the drop across its switch.
 ITEST 0 fb dc 0 ac 1
 
 .control
 set num_threads=1
-* ---- code 16: t16 a08 b04 c02 d01 fb
+* code 16, taps at 0.4 V, path t16 a08 b04 c02 d01 fb
 alter vcode dc = 16
 ac lin 1 1 1
 let n0 = real(v(xdiv.t16))
@@ -46,7 +44,7 @@ echo "c16_r_lv2 = $&rl2"
 echo "c16_r_lv3 = $&rl3"
 echo "c16_r_lv4 = $&rl4"
 echo "c16_rth_fb = $&rth"
-* ---- code 15: t15 a07 b03 c01 d00 fb
+* code 15, path t15 a07 b03 c01 d00 fb
 alter vcode dc = 15
 ac lin 1 1 1
 let n0 = real(v(xdiv.t15))
@@ -67,7 +65,7 @@ echo "c15_r_lv2 = $&rl2"
 echo "c15_r_lv3 = $&rl3"
 echo "c15_r_lv4 = $&rl4"
 echo "c15_rth_fb = $&rth"
-* ---- code 0: t00 a00 b00 c00 d00 fb
+* code 0, path t00 a00 b00 c00 d00 fb
 alter vcode dc = 0
 ac lin 1 1 1
 let n0 = real(v(xdiv.t00))
@@ -76,7 +74,7 @@ let rmux = n5 - n0
 let rth = n5
 echo "c0_r_mux = $&rmux"
 echo "c0_rth_fb = $&rth"
-* ---- code 31: t31 a15 b07 c03 d01 fb
+* code 31, path t31 a15 b07 c03 d01 fb
 alter vcode dc = 31
 ac lin 1 1 1
 let n0 = real(v(xdiv.t31))
@@ -85,7 +83,7 @@ let rmux = n5 - n0
 let rth = n5
 echo "c31_r_mux = $&rmux"
 echo "c31_rth_fb = $&rth"
-* ---- code 16 at VIN 1.4 V
+* code 16 at vin 1.4 V
 alter vin dc = 1.4
 alter vcode dc = 16
 ac lin 1 1 1

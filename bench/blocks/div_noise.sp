@@ -1,7 +1,4 @@
-* div_noise: ldo_div noise at FB, 10 Hz to 100 kHz, code 16 (VOUT held at 1.2 V, FB on 1 pF)
-* Output-referred LDO figure = 3 x FB noise (1/beta). The rppd model carries flicker (kfn, afn):
-* the string's 4 uA makes 1/f noise, seen as the rise of the density at 10 Hz over the floor
-* and in the per-device contributions. Switches and inverters carry no current: thermal only.
+* div_noise: ldo_div noise at fb, code 16, 10 Hz to 100 kHz
 .include kit.inc
 .include @ROOT@/circuit/ldo_div.sp
 
@@ -18,12 +15,12 @@ RT2 t2s trim2 1k
 RT3 t3s trim3 1k
 RT4 t4s trim4 1k
 XDIV vin 0 vout fb trim0 trim1 trim2 trim3 trim4 ldo_div
-CFB fb 0 1p   ; EA input pair gate
+CFB fb 0 1p   ; ea input pair gate
 ITEST 0 fb dc 0 ac 1
 
 .control
 set num_threads=1
-* Thevenin resistance at FB, for the white-noise check
+* thevenin resistance at fb for the white-noise check
 ac lin 1 1 1
 let rth = real(v(fb))
 echo "rth_fb_ohm = $&rth"
@@ -34,7 +31,7 @@ let d10 = onoise_spectrum[0]*1e9
 let nlast = length(onoise_spectrum) - 1
 let d100k = onoise_spectrum[nlast]*1e9
 let d1k = onoise_spectrum[100]*1e9
-* flicker part: the 10 Hz excess over the 10 kHz floor, extended as 1/f (bfn = 0.996) over the band
+* flicker part as the 10 Hz excess over the 10 kHz floor, extended as 1/f (bfn = 0.996)
 let fl10 = onoise_spectrum[0]^2 - onoise_spectrum[150]^2
 let vfl = sqrt(fl10*10*ln(1e5/10))*1e6
 let fc = fl10*10/onoise_spectrum[150]^2
@@ -44,10 +41,11 @@ echo "fb_density_100khz_nv = $&d100k"
 echo "fb_flicker_corner_hz = $&fc"
 setplot noise2
 let vfb = onoise_total*1e6
+* output-referred with 1/beta = 3
 let vout3 = 3*onoise_total*1e6
 echo "fb_noise_uvrms = $&vfb"
 echo "out_noise_uvrms = $&vout3"
-* white part: the 10 kHz floor over the band; at tt compare it with 4kT Rth at 27 C
+* white part as the 10 kHz floor over the band, to compare with 4kT rth at tt
 let vwh = noise1.onoise_spectrum[150]*sqrt(1e5-10)*1e6
 let d4ktr = sqrt(4*1.380649e-23*(27+273.15)*ac1.rth)*1e9
 let vfl3 = 3*noise1.vfl

@@ -1,13 +1,10 @@
-* div_ratio: ldo_div ratio table r(c) = FB/VOUT for the 32 trim codes, VOUT held at 1.2 V
-* Prints r_<c>, its error against the target 0.4/(1.2 + (c-15.5) 2.5 mV) in ppm, the VOUT each code gives with FB held at 0.400 V, the largest step error, the
-* 1/3 crossing and the deviation from the hand table in circuit/ldo_div.sp (gen_div.py).
-* Run at tt, ss_cold, ff_hot: the ratios should barely move.
+* div_ratio: ldo_div ratio r(c) = fb/vout over the 32 codes, vout held at 1.2 V
 .include kit.inc
 .include @ROOT@/circuit/ldo_div.sp
 
 VIN  vin  0 {vdd}
 VOUT vout 0 1.2
-* trim code as a swept bench voltage; each bit is a rail level driven through 1 kohm
+* trim code as a swept bench voltage, bits through 1 kohm
 VCODE code 0 0
 BT0 s0 0 V = {vdd} * (floor((v(code)+0.25)/1)  - 2*floor((v(code)+0.25)/2))
 BT1 s1 0 V = {vdd} * (floor((v(code)+0.25)/2)  - 2*floor((v(code)+0.25)/4))
@@ -20,15 +17,16 @@ RT2 s2 trim2 1k
 RT3 s3 trim3 1k
 RT4 s4 trim4 1k
 XDIV vin 0 vout fb trim0 trim1 trim2 trim3 trim4 ldo_div
-CFB fb 0 1p   ; EA input pair gate
+CFB fb 0 1p   ; ea input pair gate
 
 .control
 set num_threads=1
 dc vcode 0 31 1
 let r = v(fb)/v(vout)
 let vo = 0.4/r
+* target vout, 2.5 mV a code around 1.2 V
 let vt = 1.2 + (v(code)-15.5)*2.5e-3
-* hand table (tt, 27 C) from circuit/gen_div.py
+* tap ratios from circuit/gen_div.py at tt, 27 C
 compose rh values 0.3444568 0.3437167 0.3429799 0.3422463 0.3415159 0.3407877 0.3400638 0.3393420 0.3386246 0.3379094 0.3371974 0.3364875 0.3357820 0.3350786 0.3343785 0.3336805 0.3329869 0.3322943 0.3316061 0.3309200 0.3302372 0.3295576 0.3288801 0.3282048 0.3275328 0.3268640 0.3261974 0.3255340 0.3248728 0.3242148 0.3235589 0.3229064
 let i = 0
 while i < 32
@@ -40,6 +38,7 @@ while i < 32
   echo "vout_mv_$&i = $&vi"
   let i = i + 1
 end
+* steps, worst error, 1/3 crossing and distance from the hand table
 let st = vo[1,31] - vo[0,30]
 let sterr = vecmax(abs(st - 2.5e-3))*1e3
 let stmin = vecmin(st)*1e3

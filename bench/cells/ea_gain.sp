@@ -1,4 +1,4 @@
-ea_gain: open-loop dc gain of ldo_ea with v1 held at 0.6 v
+ea_gain: open-loop dc gain of ldo_ea with v1 held at 0.6 V
 
 vin vin 0 {vdd}
 vref vref 0 0.4
@@ -15,7 +15,7 @@ xea vin 0 vref fb v1 cfn ibias pb nb ldo_ea
 cl v1 0 3p
 
 * slow servo on fb sets v1 to the target
-* Its pole sits near 1e-10 Hz, so the ac run at 0.1 Hz sees the open loop.
+* its pole sits near 1e-10 Hz, so the ac run at 0.1 Hz sees the open loop
 bservo s 0 v = 0.1*tanh(20*(v(v1)-v(vt)))
 rs s f 1
 cs f 0 1e9

@@ -1,11 +1,12 @@
-* ldo_sense: Ms2/Ms1 current ratio, Ms1 at 50 uA and SNS2 held at 0.9 V
+* ldo_sense: ms2/ms1 current ratio with ms1 at 50 uA
 
+* sns2 held at 0.9 V
 VIN vin 0 {vdd}
 I1 vg 0 50u
 VS2 sns2 0 0.9
 XS vin vg sns2 ldo_sense
 
-* same again with SNS2 at VG, so that both replicas see one VSD
+* sns2 at vg, both replicas at one vsd
 IM1 mvg 0 50u
 EM2 msns2 0 mvg 0 1
 XM vin mvg msns2 ldo_sense
