@@ -1,33 +1,26 @@
-ea_ol: open-loop bench of ldo_ea (gain, phase, gm1, rout, UGF, CFN pole, swing, Iq, noise)
-* Run: bench/blocks/run bench/blocks/ea_ol.sp CORNER RUNDIR   (tt, ss_cold, ff_hot)
-* Each figure is printed twice: at the corner's vdd (no suffix) and at VIN = 1.4 V (suffix _1v4,
-* the dropout supply).
-* Four copies of ldo_ea share VIN and VREF (ideal, so they do not interact), one per measurement:
-*   a: gain and phase (80 kohm divider source, 3 pF on V1), Iq, operating point, DC swing sweep
-*   n: input-referred noise and gain with a 1 ohm source (the amplifier's own)
-*   r: output resistance and capacitance at V1 (AC current into V1, input at AC ground)
-*   c: CFN node (V1 held by an ideal source at v1t, AC current into CFN, out through V1)
-* Bench-only servos: V1 is held at v1t (0.6 V) by a very slow ideal loop that moves FB against VREF
-* (at most +-0.1 V). Its filter (1 ohm, 1e9 F) is closed at DC and open from far below 1 Hz, so the
-* AC and noise analyses see the open-loop amplifier. A DC sweep of the target gives gain against V1.
+ea_ol: ldo_ea open loop at vdd and at vin 1.4 V
 .include kit.inc
 .include @ROOT@/circuit/ldo_ea.sp
 .param v1t=0.6
 
+* ideal supply and reference, shared by four copies of the amplifier
 Vin vin 0 'vdd'
 Vref vref 0 0.4
 Vt vt 0 'v1t'
 
-* ---- copy a: gain, phase, Iq (ammeter Vmeas carries the EA's VIN and the 1 uA bias input) ----
+* copy a: gain, phase and iq with an 80 kohm source and 3 pF
+* vmeas reads the amplifier supply and the 1 uA bias
 Vmeas vin vina 0
 Ibiasa vina ibiasa 1u
-* next-stage loads on the exported biases: 4 NMOS units on NB, 4 PMOS units on PB (not in Iq)
+* next-stage loads on nb and pb, outside iq
 Xnla nbla nba 0 0 sg13_hv_nmos w=4u l=2u ng=4
 Vnla nbla 0 0.6
 Xpla pbla pba vin vin sg13_hv_pmos w=8u l=2u ng=4
 Vpla pbla 0 0.6
 Xea vina 0 vref fba v1a cfna ibiasa pba nba ldo_ea
 Cla v1a 0 3p
+* v1 is held at v1t by a slow servo that moves fb against vref by at most 0.1 V. its 1 ohm and
+* 1e9 F filter is closed at dc and open far below 1 Hz, so ac and noise see the open loop.
 Bea ea 0 V = 0.1*tanh(20*(v(v1a)-v(vt)))
 Rsa ea fa 1
 Csa fa 0 1e9
@@ -35,7 +28,7 @@ Efba fbxa vref fa 0 -1
 Vac fbsa fbxa dc 0 ac 1
 Rtha fbsa fba 80k
 
-* ---- copy n: noise, gain with a 1 ohm source ----
+* copy n: noise and gain with a 1 ohm source
 Ibiasn vin ibiasn 1u
 Xen vin 0 vref fbn v1n cfnn ibiasn pbn nbn ldo_ea
 Cln v1n 0 3p
@@ -46,7 +39,7 @@ Efbn fbxn vref fn 0 -1
 Vacn fbsn fbxn dc 0 ac 1
 Rthn fbsn fbn 1
 
-* ---- copy r: output resistance and capacitance at V1 ----
+* copy r: output resistance and capacitance at v1
 Ibiasr vin ibiasr 1u
 Xer vin 0 vref fbr v1r cfnr ibiasr pbr nbr ldo_ea
 Clr v1r 0 3p
@@ -57,7 +50,7 @@ Efbr fbxr vref fr 0 -1
 Rthr fbxr fbr 80k
 Iv1r 0 v1r dc 0 ac 1
 
-* ---- copy c: CFN node, V1 held at v1t, FB = VREF ----
+* copy c: cfn node with v1 held at v1t and fb at vref
 Ibiasc vin ibiasc 1u
 Xec vin 0 vref vref v1c cfnc ibiasc pbc nbc ldo_ea
 Vfix v1c vt 0
@@ -73,7 +66,7 @@ foreach k 0 1
     set sf = ""
   end
 
-  * ---- operating point (copy a) ----
+  * operating point, copy a
   op
   let vinv = v(vin)
   echo "vin$sf = $&vinv"
@@ -110,7 +103,7 @@ foreach k 0 1
   let ipbu = i(vpla)/4*1e6
   echo "pb_unit_ua$sf = $&ipbu"
   echo "vid_mv$sf = $&vos"
-  * smallest saturation margin (VDS - VDSsat, PSP's vsat) over every device of the EA
+  * smallest vds - vdsat (psp vsat) over the amplifier
   let sm = vector(21)
   let sm[0] = @n.xea.xmt.nsg13_hv_pmos[vsat]
   let sm[1] = @n.xea.xm1a.nsg13_hv_pmos[vsat]
@@ -136,10 +129,10 @@ foreach k 0 1
   let mn = vecmin(sm)
   echo "sat_margin_min_v$sf = $&mn"
 
-  * ---- one AC run for all copies ----
-  * (meas results carry the figure names; each pass has its own suffix, so none is stale)
+  * one ac run for all copies
+  * meas names carry the pass suffix, so no result is left over from the first pass
   ac dec 20 0.01 1e10
-  * copy a: gain and phase with 80 kohm and 3 pF
+  * copy a
   meas ac a0_db$sf find vdb(v1a) at=1
   let a0 = vdb(v1a)[0]
   meas ac f3db_hz$sf when vdb(v1a)=a0-3
@@ -147,16 +140,16 @@ foreach k 0 1
   let pha = 180/pi*cph(v(v1a))
   meas ac phase_ugf_deg$sf find pha at=ugf_hz$sf
   let pm = 180 + phase_ugf_deg$sf
-  * sign check: V1 must rise with FB, so the low-frequency phase is ~0 (not +-180) degrees
+  * sign check, v1 rises with fb so the phase at 1 Hz is near 0 and not 180 degrees
   meas ac phase_1hz_deg$sf find pha at=1
   echo "pm_3p_deg$sf = $&pm"
-  * copy n: the same with a 1 ohm source
+  * copy n
   meas ac ugf_1ohm_hz$sf when vdb(v1n)=0
   let phn = 180/pi*cph(v(v1n))
   meas ac phase_ugf_1ohm_deg$sf find phn at=ugf_1ohm_hz$sf
   let pmn = 180 + phase_ugf_1ohm_deg$sf
   echo "pm_3p_1ohm_deg$sf = $&pmn"
-  * copy r: output resistance, capacitance at V1 (3 pF load subtracted)
+  * copy r, 3 pF load subtracted
   meas ac rout_ohm$sf find vm(v1r) at=0.01
   let yv1 = imag(1/v(v1r))
   meas ac im_y_v1_1mhz$sf find yv1 at=1e6
@@ -164,7 +157,7 @@ foreach k 0 1
   echo "c_v1_pf$sf = $&cv1"
   let gmrdb = 20*log10($gm1v*1e-6*rout_ohm$sf)
   echo "gm1_rout_db$sf = $&gmrdb"
-  * copy c: CFN conductance and pole (current gain CFN -> V1 falls 3 dB), C = g/(2 pi fp)
+  * copy c, pole where the current gain from cfn to v1 falls 3 dB
   let ai = mag(i(vfix))
   let ai0 = ai[0]
   meas ac fp_cfn_hz$sf when ai=ai0/sqrt(2)
@@ -173,13 +166,13 @@ foreach k 0 1
   let ccfn = gcfn/(2*pi*fp_cfn_hz$sf)*1e6
   echo "c_cfn_pf$sf = $&ccfn"
 
-  * ---- input-referred noise of copy n (1 ohm source: the amplifier alone) ----
+  * input-referred noise, copy n
   noise v(v1n) vacn dec 10 1 1e6 1
   setplot previous
   let vn10 = inoise_spectrum[10]*1e9
   let vn1k = inoise_spectrum[30]*1e9
   let vn100k = inoise_spectrum[50]*1e9
-  * the grid (10 points a decade from 1 Hz) puts 10 Hz, 1 kHz and 100 kHz on indices 10, 30, 50
+  * 10 points a decade from 1 Hz put 10 Hz, 1 kHz and 100 kHz on indices 10, 30 and 50
   let fchk = frequency[10]*frequency[30]*frequency[50]
   let gridok = abs(fchk/1e9 - 1) lt 1e-6
   echo "noise_grid_ok$sf = $&gridok"
@@ -192,7 +185,7 @@ foreach k 0 1
   echo "vn_in_uvrms$sf = $&vni"
   echo "vn_out_x3_uvrms$sf = $&vno"
 
-  * ---- DC: gain against V1 (servo target swept; FB moves at most +-0.1 V) ----
+  * dc gain against v1, servo target swept
   dc vt 0.1 3.3 0.005
   let vid = v(fba)-v(vref)
   let dvid = deriv(vid)
@@ -204,7 +197,7 @@ foreach k 0 1
   let lo = 10
   let hi = -10
   let gmin = 1e12
-  * count only points where V1 follows the target (the servo is not at its +-0.1 V limit)
+  * only points where the servo is inside its 0.1 V limit
   while i < n
     if trk[i] < 0.005
       if gdc[i] >= 1000

@@ -1,27 +1,17 @@
-* out_dc: DC and small-signal bench of the output stage (ldo_drv, ldo_sense, ldo_pass, ldo_buf)
-* Run: bench/blocks/run bench/blocks/out_dc.sp CORNER RUNDIR   (tt, ss_cold, ff_hot)
-* Bench sources (ideal, bench only): VIN at the corner's vdd; PB and NB from 1 uA into unit diodes;
-* V1 swept by an ideal source; VOUT held at 1.2 V by a source that takes the load current.
-* Load points: load = external load + the divider's 4 uA; Mp current = load + the bleeder.
-* Prints: the bleeder and Mp's off current (VG = VIN); the V1 clamp levels with the error amplifier
-* sinking / sourcing 2 uA and 0.2 uA; then per load point _ptN (N = 0..5: 0, 0.1, 0.5, 1, 10, 50 mA)
-* V1, VG, Ip, the driver currents, gm6, gm(Ms1)+gds, the driver gain V1 -> VG from gm
-* (gdrv_gm = N gm6 / (gm + gds)(Ms1), N = 20) and from AC at 10 Hz (gdrv_ac), gm(Mp), gm8, the
-* current into the V1 pin (clamp leakage), VIN's current with and without Mp's, the clamp levels
-* relative to this V1, and the VG node capacitance from AC at 1 MHz (VOUT held, V1 held).
+* out_dc: output stage dc and small signal, vout held at 1.2 V
 .include kit.inc
 .include @ROOT@/circuit/ldo_pass.sp
 .include @ROOT@/circuit/ldo_sense.sp
 .include @ROOT@/circuit/ldo_drv.sp
 .include @ROOT@/circuit/ldo_buf.sp
 .option gmin=1e-15
-* --- bias: PB from 1 uA out of the PMOS unit diode, NB from 1 uA into the NMOS unit diode
+* bias, 1 uA in each unit diode
 VINB vinb 0 {vdd}
 XPBD PB PB vinb vinb sg13_hv_pmos w=2u l=2u ng=1
 IPB PB 0 1u
 XNBD NB NB 0 0 sg13_hv_nmos w=1u l=2u ng=1
 INB vinb NB 1u
-* --- copy 1: V1 driven by a source through the ammeter VV1 (current into the driver's V1 pin)
+* copy 1: v1 from a source, vv1 reads the v1 pin current
 VIN1 vin1 0 {vdd}
 V1S v1s 0 0.6
 VV1 v1s v1 0
@@ -31,7 +21,7 @@ XPASS vin1 0 vg vout NB pd ldo_pass
 XBUF vin1 0 buf cxc PB ldo_buf
 VO vout 0 1.2
 IVG 0 vg 0
-* --- copy 2: V1 driven by a current (a saturated error amplifier) to read the clamps
+* copy 2: v1 from a current, as a saturated ea drives it
 VIN2 vin2 0 {vdd}
 ICL 0 v1c 0
 XDRV2 vin2 0 v1c vgc PB NB pdc ldo_drv
@@ -39,14 +29,14 @@ XSNS2 vin2 vgc bufc ldo_sense
 XPASS2 vin2 0 vgc voutc NB pdc ldo_pass
 XBUF2 vin2 0 bufc cxc2 PB ldo_buf
 VOC voutc 0 1.2
-* --- copy 3: Mp held off (VG = VIN) for its off current; bleeder read beside it
+* copy 3: mp held off, with the bleeder beside it
 VIN3 vin3 0 {vdd}
 XPASS3 vin3 0 vin3 voff NB 0 ldo_pass
 VOFF voff 0 1.2
 .control
 set num_threads=1
 set numdgt=10
-* off current and bleeder (copy 3)
+* off current and bleeder
 op
 let ibleed = @n.xpass3.xmbl.nsg13_hv_nmos[ids]
 set ibl = "$&ibleed"
@@ -57,7 +47,7 @@ echo "ibleed_ua = $&ibleed_ua"
 echo "mp_off_ua = $&ioff_ua"
 let ratio_bleed_off = ibleed/ioff
 echo "bleed_over_off = $&ratio_bleed_off"
-* clamps (copy 2): the amplifier sinking, then sourcing, 2 uA
+* clamps, ea sinking then sourcing 2 uA and 0.2 uA
 alter ICL dc = -2u
 op
 let v1clo = v(v1c)
@@ -78,8 +68,7 @@ alter ICL dc = 0.2u
 op
 let v1chi2 = v(v1c)
 echo "v1_clamp_hi_0u2 = $&v1chi2"
-* per load point (copy 1): V1 found by bisection on the load current, then op, small-signal
-* parameters, the AC gain V1 -> VG at 10 Hz and the VG node capacitance at 1 MHz
+* load points 0 to 50 mA plus the divider's 4 uA, v1 found by bisection
 set n = 0
 foreach tgt 4e-6 104e-6 504e-6 1.004e-3 10.004e-3 50.004e-3
   set lo = 0.2
@@ -111,7 +100,7 @@ foreach tgt 4e-6 104e-6 504e-6 1.004e-3 10.004e-3 50.004e-3
   let gm8 = @n.xbuf.xm8.nsg13_hv_nmos[gm]
   let i8 = @n.xbuf.xm8.nsg13_hv_nmos[ids]
   let vbuf = v(buf)
-  let gdrv = gm6*20/gms1
+  let gdrv = gm6*10/gms1
   let iv1 = i(VV1)
   let ivin = -i(VIN1)
   let ivin_x = ivin - ipmp
@@ -140,6 +129,7 @@ foreach tgt 4e-6 104e-6 504e-6 1.004e-3 10.004e-3 50.004e-3
   echo "i_v1pin_pt$n = $&iv1"
   echo "ivin_total_pt$n = $&ivin"
   echo "ivin_less_mp_pt$n = $&ivin_x"
+  * driver gain at 10 Hz and vg capacitance at 1 MHz
   alter V1S ac = 1
   alter IVG ac = 0
   ac lin 1 10 10

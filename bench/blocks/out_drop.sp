@@ -1,24 +1,24 @@
-* out_drop: the output stage in dropout: VIN = 1.4 V, a real 50 mA load on VOUT, and V1 pulled low
-* by a saturated error amplifier (an ideal 2 uA sink, bench only), so the low clamp holds V1.
-* Run: bench/blocks/run bench/blocks/out_drop.sp CORNER RUNDIR   (ss_cold is the sizing case)
+* out_drop: output stage in dropout at vin 1.4 V and 50 mA
 .include kit.inc
 .include @ROOT@/circuit/ldo_pass.sp
 .include @ROOT@/circuit/ldo_sense.sp
 .include @ROOT@/circuit/ldo_drv.sp
 .include @ROOT@/circuit/ldo_buf.sp
 .param vdrop=1.4
+* bias
 VINB vinb 0 {vdrop}
 XPBD PB PB vinb vinb sg13_hv_pmos w=2u l=2u ng=1
 IPB PB 0 1u
 XNBD NB NB 0 0 sg13_hv_nmos w=1u l=2u ng=1
 INB vinb NB 1u
 VIN1 vin1 0 {vdrop}
+* saturated ea sinking 2 uA, so the low clamp holds v1
 IEA v1 0 2u
 XDRV vin1 0 v1 vg PB NB pd ldo_drv
 XSNS vin1 vg buf ldo_sense
 XPASS vin1 0 vg vout NB pd ldo_pass
 XBUF vin1 0 buf cxc PB ldo_buf
-* the load: 50 mA (the divider's 4 uA included in the margin)
+* the divider's 4 uA is inside the margin
 ILOAD vout 0 50m
 .control
 set num_threads=1
@@ -42,7 +42,7 @@ echo "drop_i6 = $&i6"
 echo "drop_vds7b = $&vg"
 echo "drop_vdsat7b = $&vdsat7b"
 echo "drop_iq_a = $&iq_drop"
-* the same with 60 mA: the reach margin
+* reach margin at 60 mA
 alter ILOAD dc = 60m
 op
 let vsd60 = v(vin1) - v(vout)
