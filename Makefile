@@ -5,6 +5,7 @@
 #   make block D=bench/blocks/DECK.sp C=CORNER              one block bench at one corner
 #   make test                the Python tests alone
 #   make layout [CELLS=ldo_ea]                              the drawn blocks, to build/gds/CELL.gds
+#   make crossings           outside CI: the loop, start-up and block benches at the range crossings
 CONFIG := signoff/ldo.toml
 B ?= startup
 C ?= tt
@@ -31,6 +32,10 @@ block:
 
 layout:
 	$(PYTHON_EXE) layout/core.py $(CELLS)
+
+.PHONY: crossings
+crossings:
+	bench/crossings
 
 clean:
 	rm -rf build

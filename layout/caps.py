@@ -7,7 +7,7 @@ CF_UNITS = 96
 CC_UNITS = 32
 
 COLUMNS = 16              # active columns, dummies aside
-CC_COLUMNS = 4            # cc block width, on the west edge
+CC_COLUMNS = 6            # cc block width, on the west edge
 UNIT = 25.0
 CS = 13.0
 PITCH = 30.0

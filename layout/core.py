@@ -12,6 +12,8 @@ CELLS = {
     "ldo_ea": "ea",
     "ldo_caps": "caps",
     "ldo_sense": "sense",
+    "ldo_drv": "drv",
+    "ldo_buf": "buf",
 }
 
 

@@ -1,0 +1,137 @@
+import gdstk
+
+import kit
+from ea import Row, mos
+
+RING = 1.0
+CLEAR = 2.0               # devices to the tie ring
+SPINE = 1.0
+ROW_GAP = 2.0
+ROW_GAP_ALIKE = 1.2
+
+# east spines, west to east; v1 alone on the west edge
+NETS = ["VIN", "VSS", "PB", "NB", "A", "DL", "X", "Y", "VG", "PD"]
+PORTS = ["VIN", "VSS", "PB", "NB"]
+
+
+def finger(d, g, west_drain, w=0.5, l=1.0):
+    """One nmos finger of v1's matched row, drain to the west or to the east."""
+    item = mos("n", w, l, 1, d, g, "VSS")
+    if west_drain:
+        item["strips"] = [d, "VSS"]
+    return item
+
+
+def dummy(kind, w, l, net):
+    return dict(item="mos", kind=kind, w=w, l=l, ng=1, strips=[net, net], gate=net)
+
+
+def m7b(west):
+    item = mos("n", 25.0, 1.0, 5, "VG", "A", "VSS")
+    if not west:
+        item["strips"] = item["strips"][::-1]
+    return item
+
+
+# bottom to top
+ROWS = [
+    # output mirror, m7a inside m7b
+    ("n", "VSS", [dummy("n", 5.0, 1.0, "VSS"), m7b(True), mos("n", 5.0, 1.0, 1, "A", "A", "VSS"),
+                  m7b(False), dummy("n", 5.0, 1.0, "VSS")]),
+
+    # low-clamp follower, high-clamp sink, detector sinks and diodes
+    ("n", "VSS", [
+        mos("n", 10.0, 1.0, 2, "VIN", "DL", "V1"),
+        mos("n", 4.0, 2.0, 4, "V1", "Y", "VSS"),
+        mos("n", 1.0, 2.0, 1, "Y", "NB", "VSS"),
+        mos("n", 1.0, 2.0, 1, "PD", "NB", "VSS"),
+        mos("n", 1.0, 2.0, 1, "Y", "Y", "VSS"),
+        mos("n", 1.0, 2.0, 1, "PD", "PD", "VSS"),
+    ]),
+
+    # m6 with its replicas, symmetric about m6h
+    ("n", "VSS", [
+        dummy("n", 0.5, 1.0, "VSS"),
+        finger("DL", "V1", True),
+        finger("A", "V1", True),
+        finger("A", "V1", True),
+        finger("X", "V1", True),
+        finger("A", "V1", False),
+        finger("A", "V1", False),
+        finger("DL", "V1", False),
+        dummy("n", 0.5, 1.0, "VSS"),
+    ]),
+
+    # detector mirror mpy, mpx, mpw
+    ("p", "VIN", [dummy("p", 2.0, 2.0, "VIN"), mos("p", 2.0, 2.0, 1, "Y", "X", "VIN"),
+                  mos("p", 12.0, 2.0, 6, "X", "X", "VIN"), mos("p", 2.0, 2.0, 1, "PD", "X", "VIN"),
+                  dummy("p", 2.0, 2.0, "VIN")]),
+
+    # pb sources, the long idl on its own
+    ("p", "VIN", [mos("p", 16.0, 2.0, 8, "A", "PB", "VIN"), mos("p", 4.0, 2.0, 2, "VG", "PB", "VIN")]),
+    ("p", "VIN", [mos("p", 2.0, 16.0, 1, "DL", "PB", "VIN")]),
+]
+
+
+def draw():
+    cell = gdstk.Cell("ldo_drv")
+    rows = [Row(f"drv_row{k}", kind, tie, items) for k, (kind, tie, items) in enumerate(ROWS)]
+
+    # west spine for v1, then the rows
+    x_v1 = RING + CLEAR + 0.5
+    x_row = x_v1 + 1.5 + 1.9
+    y = RING + CLEAR + 1.0
+    placed = []
+    for k, row in enumerate(rows):
+        if k:
+            below = rows[k - 1]
+            alike = (below.kind, below.tie) == (row.kind, row.tie)
+            y += ROW_GAP_ALIKE if alike else ROW_GAP
+        y -= row.bottom
+        cell.add(gdstk.Reference(row.cell, (x_row, y)))
+        placed.append((row, y))
+        y += row.top
+    rows_top = y
+
+    x_spine0 = x_row + max(row.right for row in rows) + 2.0
+    spine_x = {net: x_spine0 + k * SPINE for k, net in enumerate(NETS)}
+    spine_x["V1"] = x_v1
+    reach = {net: [] for net in spine_x}
+
+    # metal2 tracks; v1 runs west, the rest east
+    for row, y0 in placed:
+        for (net, side), yt in row.tracks.items():
+            xs = [x_row + x for n, s, x in row.vias if n == net and s == side]
+            yc = y0 + yt
+            if net == "V1":
+                kit.rect(cell, "Metal2", x_v1 - 0.2, yc - 0.2, max(xs) + 0.2, yc + 0.2)
+            else:
+                kit.rect(cell, "Metal2", min(xs) - 0.2, yc - 0.2, spine_x[net] + 0.2, yc + 0.2)
+            kit.via(cell, spine_x[net], yc, "Metal2", "Metal3")
+            reach[net].append(yc)
+
+    width = spine_x["PD"] + 0.2 + CLEAR + RING
+    height = rows_top + CLEAR + RING
+
+    # substrate ring
+    kit.tap_ring(cell, "ptap1", 0.0, 0.0, width, height, RING, prefix="drv_ring")
+    kit.via(cell, spine_x["VSS"], RING / 2, "Metal1", "Metal3")
+    reach["VSS"].append(RING / 2)
+
+    for net, x in spine_x.items():
+        ys = reach[net]
+        ylo, yhi = min(ys), max(ys)
+        if net in PORTS:
+            yhi = height - RING - 1.0
+        kit.rect(cell, "Metal3", x - 0.2, ylo - 0.2, x + 0.2, yhi + 0.2)
+        if net in PORTS:
+            kit.port(cell, "Metal3", net, x, yhi)
+        elif net in ("V1", "VG", "PD"):
+            kit.port(cell, "Metal3", net, x, (ylo + yhi) / 2)
+    return cell
+
+
+if __name__ == "__main__":
+    import core
+    core.CELLS.setdefault("ldo_drv", "drv")
+    core.write("ldo_drv")
