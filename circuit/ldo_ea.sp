@@ -2,12 +2,16 @@
 .subckt ldo_ea VIN VSS VREF FB V1 CFN IBIAS PB NB
 
 * bias from ibias
+* ma carries ibias and mb, at 8 x its density, holds n ut ln 8 across rpt, so pb and nb carry a
+* current that goes as t/r: every weak-inversion gm of the loop then follows 1/r, as rzc's zero does
 * the tail and both fold sinks mirror the one sink diode, so the 2 uA branch current, 5 uA less
 * half of 6 uA, holds over the corners
-XMNB IBIAS IBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1     $ nb unit diode, takes the 1 uA input
-XRNB IBIAS NB VSS rppd w=0.5u l=19u b=0                  $ ~10 kohm, joins the pin to the exported nb net
-XMNP PB NB VSS VSS sg13_hv_nmos w=1u l=2u ng=1           $ nb unit, 1 uA into the pb diode
+XMNB IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=2u ng=4     $ ma, four nb-sized fingers
+XMNP PB IBIAS SB VSS sg13_hv_nmos w=32u l=2u ng=32       $ mb, 8 x ma
+XRPT SB VSS VSS rppd w=0.5u l=155u b=0                   $ 79 kohm: 1 uA at 27 C
 XMPB PB PB VIN VIN sg13_hv_pmos w=2u l=2u ng=1           $ pb unit diode, 1 uA
+XMPN NB PB VIN VIN sg13_hv_pmos w=2u l=2u ng=1           $ pb unit into the nb diode
+XMNN NB NB VSS VSS sg13_hv_nmos w=1u l=2u ng=1           $ nb unit diode
 XMNT VTB VNS VSS VSS sg13_hv_nmos w=4.8u l=12u ng=1      $ one sink finger, 0.5 uA into the tail diode
 XMPT VTB VTB VIN VIN sg13_hv_pmos w=20u l=1u ng=2        $ 1/12 of the tail, weak inversion like it
 XMPS VNS PB VIN VIN sg13_hv_pmos w=1u l=2u ng=1          $ half unit, 0.5 uA into the sink diode

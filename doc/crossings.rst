@@ -1,0 +1,414 @@
+Range crossings
+===============
+
+The sign-off corners pair the ends of the specification's ranges in one way only: slow transistors
+with cold and 1.6 V (ss_cold), fast transistors with hot and 3.3 V (ff_hot). The crossings take
+the ends against each other, and take the rppd and cap_cmim corners against the transistors' and
+against each other. Before the corners count as closed, the regulator's loop and start-up and the
+shortest bench of each block are run once at every crossing.
+
+``make crossings`` runs them outside CI and takes about 10 minutes on 3 cores. The regulator's
+benches run through ``signoff sim signoff/crossings.toml BENCH --corner C``, the block benches
+through ``bench/blocks/run DECK C``. Benches run three at a time, one core each. A failed run does
+not stop the others, and the command exits non-zero, naming each run, when a simulation crashed or a
+figure is missing. A point past its limit is listed in the summary but does not change the exit
+status. ``bench/crossings CORNER ...`` runs some corners alone.
+
+Corners
+-------
+
+The design holds no bipolar device, so hbt stays typical at every crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 10 10 12 12
+
+   * - Corner
+     - Transistors
+     - Temp. (C)
+     - VIN (V)
+     - rppd
+     - cap_cmim
+   * - ss_cold_hv
+     - ss
+     - -40
+     - 3.3
+     - wcs
+     - wcs
+   * - ss_hot_lv
+     - ss
+     - 85
+     - 1.6
+     - wcs
+     - wcs
+   * - ff_hot_lv
+     - ff
+     - 85
+     - 1.6
+     - bcs
+     - bcs
+   * - ff_cold_hv
+     - ff
+     - -40
+     - 3.3
+     - bcs
+     - bcs
+   * - sf_cold_lv
+     - sf
+     - -40
+     - 1.6
+     - typ
+     - typ
+   * - fs_hot_hv
+     - fs
+     - 85
+     - 3.3
+     - typ
+     - typ
+   * - ss_pass_bcs
+     - ss
+     - -40
+     - 1.6
+     - bcs
+     - bcs
+   * - ff_pass_wcs
+     - ff
+     - 85
+     - 3.3
+     - wcs
+     - wcs
+   * - split_rw_cb_ss
+     - ss
+     - -40
+     - 1.6
+     - wcs
+     - bcs
+   * - split_rb_cw_ss
+     - ss
+     - -40
+     - 1.6
+     - bcs
+     - wcs
+   * - split_rw_cb_ff
+     - ff
+     - 85
+     - 3.3
+     - wcs
+     - bcs
+   * - split_rb_cw_ff
+     - ff
+     - 85
+     - 3.3
+     - bcs
+     - wcs
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Bench
+     - Points
+     - Figures in the summary
+   * - stability (regulator)
+     - iload 0, 0.1, 0.5 and 50 mA with 4.7 and 22 uF (the row phase_margin of
+       ``signoff/crossings.toml``)
+     - worst pm_deg over both loop breaks, with its point and break
+   * - startup (regulator)
+     - iload 0 and 50 mA with 4.7 and 22 uF (the points of the row regulation)
+     - worst vout_err_mv, with its point
+   * - ea_ol (ldo_ea)
+     - open loop at the corner's VIN and at 1.4 V
+     - a0_db, pm_3p_deg, sat_margin_min_v at both supplies, iq_ua
+   * - out_dc (output stage)
+     - six load points, 0 to 50 mA
+     - V1 clamp levels at 2 uA, the least room from V1 to each clamp over the load points, the
+       load reached at the 50 mA point
+   * - out_clamp (V1 clamps)
+     - +2, -2, +2 uA steps into V1
+     - overshoot past each clamp, low-clamp recovery time
+   * - div_ratio (ldo_div)
+     - the 32 trim codes
+     - worst VOUT error over the codes, least and largest trim step
+
+The limits applied in the summary are the phase-margin row's 45 deg and the regulation row's 12 mV.
+The block benches have no limits here.
+
+Each run leaves its log in ``build/crossings/CORNER/BENCH.log`` and its folder beside it. Every
+figure printed at a corner is collected in ``build/crossings/CORNER/figures.csv``, and
+``build/crossings/summary.md`` holds a row for each corner, the points past their limits and the runs
+that could not be run.
+
+Results
+-------
+
+Run on commit 053df6c, exported whole with ``git archive``, by ``make crossings``. The figures come
+from the schematic (transistor netlists with estimated wire loads), not from an extraction. All 72
+runs completed and every figure was printed.
+
+Six points are past their limits. The sign-off corners' figures beside them come from
+``signoff sim signoff/ldo.toml stability`` on the same tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 18 40
+
+   * - Corner
+     - Point
+     - Figure
+     - Remark
+   * - ss_cold_hv
+     - 0 mA, 4.7 uF
+     - phase margin 43.9 deg
+     - V1 break, crossover 139 kHz; ss_cold (1.6 V) gives 47.6 deg here
+   * - ff_hot_lv
+     - 0 mA, 22 uF
+     - phase margin 42.3 deg
+     - FB break, crossover 4.3 kHz; ff_hot (3.3 V) gives 45.0 deg here
+   * - ff_hot_lv
+     - 0 mA, 22 uF
+     - start-up error 13.96 mV
+     - overshoot still decaying at the read time
+   * - fs_hot_hv
+     - 0 mA, 22 uF
+     - start-up error 13.05 mV
+     - overshoot still decaying at the read time
+   * - split_rb_cw_ff
+     - 0 mA, 22 uF
+     - start-up error 13.53 mV
+     - overshoot still decaying at the read time
+   * - ss_hot_lv
+     - 0 mA, 22 uF
+     - start-up error 12.88 mV
+     - overshoot still decaying at the read time
+
+The four start-up errors are not a DC error. The stability bench's operating point at the same
+corners puts VOUT at 1.2011 to 1.2013 V with no load. In the start-up waveforms VOUT is 20 to 23 mV
+high 0.4 ms after VIN settles and falls by about 3.5 mV/ms, so it is still 13 to 14 mV high when
+read 2 ms after VIN settles. Every failing start-up case is hot with 22 uF and no load, where only the
+bleeder and the active pull-down remove the overshoot's charge. Three more phase margins are within
+1.2 deg of the limit: ff_cold_hv at 0 mA, 4.7 uF (45.8 deg, V1 break), split_rw_cb_ss at 0 mA,
+4.7 uF (46.1 deg, V1 break) and ff_hot_lv at 0.1 mA, 22 uF (46.1 deg, FB break).
+
+Regulator, worst point of each corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - Phase margin (deg)
+     - Start-up error (mV)
+   * - ss_cold_hv
+     - **43.9** at 0 mA, 4.7 uF, V1 break
+     - 4.76 at 0 mA, 22 uF
+   * - ss_hot_lv
+     - 52.6 at 0 mA, 22 uF, FB break
+     - **12.88** at 0 mA, 22 uF
+   * - ff_hot_lv
+     - **42.3** at 0 mA, 22 uF, FB break
+     - **13.96** at 0 mA, 22 uF
+   * - ff_cold_hv
+     - 45.8 at 0 mA, 4.7 uF, V1 break
+     - 4.96 at 0 mA, 22 uF
+   * - sf_cold_lv
+     - 48.5 at 0 mA, 4.7 uF, V1 break
+     - 5.86 at 0 mA, 22 uF
+   * - fs_hot_hv
+     - 50.9 at 0 mA, 22 uF, FB break
+     - **13.05** at 0 mA, 22 uF
+   * - ss_pass_bcs
+     - 51.6 at 0 mA, 4.7 uF, V1 break
+     - 6.88 at 0 mA, 22 uF
+   * - ff_pass_wcs
+     - 52.3 at 0 mA, 4.7 uF, V1 break
+     - 11.47 at 0 mA, 22 uF
+   * - split_rw_cb_ss
+     - 46.1 at 0 mA, 4.7 uF, V1 break
+     - 5.87 at 0 mA, 22 uF
+   * - split_rb_cw_ss
+     - 52.9 at 0 mA, 4.7 uF, V1 break
+     - 6.94 at 0 mA, 22 uF
+   * - split_rw_cb_ff
+     - 51.9 at 0 mA, 22 uF, FB break
+     - 11.51 at 0 mA, 22 uF
+   * - split_rb_cw_ff
+     - 49.1 at 0 mA, 22 uF, FB break
+     - **13.53** at 0 mA, 22 uF
+
+Error amplifier and divider. The amplifier's phase margin is that of the bench's 3 pF load, not of
+the regulator's loop. The saturation margin is the least VDS - VDSsat over the amplifier's devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 14 20 12 14 14
+
+   * - Corner
+     - A0 (dB)
+     - PM, 3 pF (deg)
+     - Sat. margin at VIN / 1.4 V (mV)
+     - Iq (uA)
+     - Divider VOUT error (mV)
+     - Trim step min / max (mV)
+   * - ss_cold_hv
+     - 90.0
+     - 25.3
+     - 74.1 / 65.1
+     - 15.9
+     - 0.080
+     - 2.49 / 2.50
+   * - ss_hot_lv
+     - 86.8
+     - 39.3
+     - 69.8 / 68.5
+     - 14.2
+     - 0.515
+     - 2.46 / 2.48
+   * - ff_hot_lv
+     - 86.7
+     - 37.0
+     - 67.0 / 65.9
+     - 14.5
+     - 0.132
+     - 2.50 / 2.51
+   * - ff_cold_hv
+     - 90.1
+     - 23.0
+     - 71.6 / 64.0
+     - 16.3
+     - 0.663
+     - 2.53 / 2.54
+   * - sf_cold_lv
+     - 89.8
+     - 27.5
+     - 67.5 / 66.0
+     - 14.6
+     - 0.254
+     - 2.51 / 2.52
+   * - fs_hot_hv
+     - 87.1
+     - 35.5
+     - 73.6 / 66.0
+     - 15.4
+     - 0.224
+     - 2.48 / 2.49
+   * - ss_pass_bcs
+     - 89.7
+     - 29.2
+     - 67.4 / 65.1
+     - 14.3
+     - 0.663
+     - 2.53 / 2.54
+   * - ff_pass_wcs
+     - 87.1
+     - 33.8
+     - 73.3 / 65.9
+     - 15.6
+     - 0.515
+     - 2.46 / 2.48
+   * - split_rw_cb_ss
+     - 89.7
+     - 29.2
+     - 67.4 / 65.1
+     - 14.3
+     - 0.080
+     - 2.49 / 2.50
+   * - split_rb_cw_ss
+     - 89.7
+     - 29.2
+     - 67.4 / 65.1
+     - 14.3
+     - 0.663
+     - 2.53 / 2.54
+   * - split_rw_cb_ff
+     - 87.1
+     - 33.8
+     - 73.3 / 65.9
+     - 15.6
+     - 0.515
+     - 2.46 / 2.48
+   * - split_rb_cw_ff
+     - 87.1
+     - 33.8
+     - 73.3 / 65.9
+     - 15.6
+     - 0.132
+     - 2.50 / 2.51
+
+Output stage and V1 clamps. The room to a clamp is the least distance from V1 to that clamp's level
+over out_dc's six load points. The 50 mA point was reached at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 18 24 22
+
+   * - Corner
+     - Clamps lo / hi (V)
+     - Room lo / hi (mV)
+     - Overshoot hi / lo / hi again (mV)
+     - Low-clamp recovery (ns)
+   * - ss_cold_hv
+     - 0.690 / 1.13
+     - 145 / 223
+     - 157 / 689 / 189
+     - 245
+   * - ss_hot_lv
+     - 0.580 / 1.28
+     - 173 / 377
+     - 184 / 579 / 191
+     - 238
+   * - ff_hot_lv
+     - 0.485 / 1.14
+     - 175 / 342
+     - 144 / 485 / 175
+     - 211
+   * - ff_cold_hv
+     - 0.594 / 1.01
+     - 144 / 206
+     - 136 / 593 / 172
+     - 220
+   * - sf_cold_lv
+     - 0.656 / 1.13
+     - 125 / 254
+     - 161 / 655 / 189
+     - 278
+   * - fs_hot_hv
+     - 0.510 / 1.14
+     - 210 / 309
+     - 148 / 509 / 177
+     - 205
+   * - ss_pass_bcs
+     - 0.665 / 1.17
+     - 136 / 263
+     - 167 / 664 / 195
+     - 309
+   * - ff_pass_wcs
+     - 0.485 / 1.10
+     - 212 / 302
+     - 137 / 485 / 172
+     - 200
+   * - split_rw_cb_ss
+     - 0.665 / 1.17
+     - 136 / 263
+     - 167 / 664 / 195
+     - 309
+   * - split_rb_cw_ss
+     - 0.665 / 1.17
+     - 136 / 263
+     - 167 / 664 / 195
+     - 309
+   * - split_rw_cb_ff
+     - 0.485 / 1.10
+     - 212 / 302
+     - 137 / 485 / 172
+     - 200
+   * - split_rb_cw_ff
+     - 0.485 / 1.10
+     - 212 / 302
+     - 137 / 485 / 172
+     - 200
+
+The low-clamp overshoot is large at every corner because the clamp's detector node starts at VSS,
+so V1 first falls to the amplifier's floor. The recovery time measures that.
