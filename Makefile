@@ -1,41 +1,48 @@
-# gloam-rail: build and check targets.
-#   make sim                 the main job: power-up at the typical corner, prints VOUT and the figures
-#   make check               what CI runs: the Python tests, then `signoff run` whole
-#   make bench B=NAME C=CORNER [AT=iload=0.05,cout=22e-6]   one bench at one corner while designing
-#   make block D=bench/blocks/DECK.sp C=CORNER              one block bench at one corner
-#   make test                the Python tests alone
-#   make layout [CELLS=ldo_ea]                              the drawn blocks, to build/gds/CELL.gds
-#   make crossings           outside CI: the loop, start-up and block benches at the range crossings
 CONFIG := signoff/ldo.toml
+LEAVES := ldo_ea ldo_drv ldo_buf ldo_sense ldo_caps
 B ?= startup
 C ?= tt
 AT ?=
 CELLS ?=
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: sim check test bench block layout clean
+.PHONY: sim check test layout rules signoff bench block crossings plan clean
 
-sim:
+# the main job: power-up at the typical corner
+sim: layout
 	signoff sim $(CONFIG) startup --corner tt
 
-check: test
-	signoff run $(CONFIG)
+# what CI runs
+check: test layout rules signoff
 
 test:
 	python3 -m pytest -q tests
 
+layout:
+	$(PYTHON_EXE) layout/core.py $(CELLS)
+
+rules: layout
+	python3 -m layout.rules $(addprefix build/gds/,$(addsuffix .gds,$(LEAVES)))
+
+signoff: layout
+	signoff run $(CONFIG)
+	for cell in $(LEAVES); do signoff run signoff/$$cell.toml || exit 1; done
+	signoff run signoff/crossings.toml
+	signoff run signoff/mismatch.toml
+
+# while designing: one bench or one block bench at one corner
 bench:
 	signoff sim $(CONFIG) $(B) --corner $(C) $(if $(AT),--at $(AT),)
 
 block:
 	bench/blocks/run $(D) $(C)
 
-layout:
-	$(PYTHON_EXE) layout/core.py $(CELLS)
-
-.PHONY: crossings
-crossings:
+# outside CI
+crossings: layout
 	bench/crossings
+
+plan: layout
+	python3 layout/plan.py --png doc/core.png
 
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ ROW_GAP_ALIKE = 1.2   # nwell to nwell stays at 1.8 um under a single gate track
 RING = 1.0
 
 # west to east; V1 and CFN last, on the east edge facing the driver and the capacitor array
-NETS = ["VIN", "VSS", "IBIAS", "NB", "PB", "VTB", "VNS", "VCN", "VCP", "CS",
+NETS = ["VIN", "VSS", "IBIAS", "SB", "NB", "PB", "VTB", "VNS", "VCN", "VCP", "CS",
         "FB", "VREF", "FA", "DA", "XA", "XB", "CFN", "V1"]
 PORTS = ["VIN", "VSS", "VREF", "FB", "V1", "CFN", "IBIAS", "PB", "NB"]
 
@@ -26,12 +26,8 @@ def mos(kind, w, l, ng, d, g, s):
     return dict(item="mos", kind=kind, w=w, l=l, ng=ng, strips=strips, gate=g)
 
 
-def dummy(net, w=10.0, l=1.0):
-    return dict(item="mos", kind="p", w=w, l=l, ng=1, strips=[net, net], gate=net)
-
-
-def resistor(w, l, a, b):
-    return dict(item="res", w=w, l=l, nets=(a, b))
+def dummy(net, w=10.0, l=1.0, kind="p", ng=1):
+    return dict(item="mos", kind=kind, w=w, l=l, ng=ng, strips=[net] * (ng + 1), gate=net)
 
 
 def pair(a_or_b, ng=10):
@@ -45,16 +41,31 @@ def sinks(first, second):
     return ("n", "VSS", [mos("n", 9.6, 12.0, 2, first, "VNS", "VSS"), mos("n", 9.6, 12.0, 2, second, "VNS", "VSS")])
 
 
+def ptat(ma_at):
+    # two-finger islands of ma and mb, so every finger sees the same diffusion ends
+    islands = [mos("n", 2.0, 2.0, 2, "IBIAS", "IBIAS", "VSS") if k == ma_at else
+               mos("n", 2.0, 2.0, 2, "PB", "IBIAS", "SB") for k in range(9)]
+    end = dummy("VSS", 2.0, 2.0, "n", 2)
+    return ("n", "VSS", [end] + islands + [end])
+
+
+# rpt stands in a column west of the rows, sb at its foot on the first row's track
+RPT = dict(w=0.5, l=155.0, foot="SB")
+RPT_CLEAR = 1.0
+
 # bottom to top
 ROWS = [
+    # ma among mb, crossed over two rows so both centroids sit at the middle
+    ptat(2),
+    ptat(6),
+
     # nmos bias
     ("n", "VSS", [
         mos("n", 4.8, 12.0, 1, "VNS", "VNS", "VSS"),
         mos("n", 4.8, 12.0, 1, "VTB", "VNS", "VSS"),
         mos("n", 4.8, 12.0, 1, "VCP", "VNS", "VSS"),
         mos("n", 1.0, 8.0, 1, "VCN", "VCN", "VSS"),
-        mos("n", 1.0, 2.0, 1, "IBIAS", "IBIAS", "VSS"),
-        mos("n", 1.0, 2.0, 1, "PB", "NB", "VSS"),
+        mos("n", 1.0, 2.0, 1, "NB", "NB", "VSS"),
     ]),
 
     # fold sinks
@@ -69,8 +80,7 @@ ROWS = [
     ("p", "CS", [dummy("CS"), pair("B"), pair("A"), pair("A"), pair("B"), dummy("CS")]),
 
     # nmos cascodes
-    ("n", "VSS", [mos("n", 40.0, 1.0, 4, "DA", "VCN", "FA"), mos("n", 40.0, 1.0, 4, "V1", "VCN", "CFN"),
-                  resistor(0.5, 19.0, "IBIAS", "NB")]),
+    ("n", "VSS", [mos("n", 40.0, 1.0, 4, "DA", "VCN", "FA"), mos("n", 40.0, 1.0, 4, "V1", "VCN", "CFN")]),
 
     # mirror cascodes, then the mirror
     ("p", "VIN", [mos("p", 20.0, 1.0, 2, "DA", "VCP", "XA"), mos("p", 20.0, 1.0, 2, "V1", "VCP", "XB")]),
@@ -81,6 +91,7 @@ ROWS = [
         mos("p", 240.0, 1.0, 24, "CS", "VTB", "VIN"),
         mos("p", 20.0, 1.0, 2, "VTB", "VTB", "VIN"),
         mos("p", 2.0, 2.0, 1, "PB", "PB", "VIN"),
+        mos("p", 2.0, 2.0, 1, "NB", "PB", "VIN"),
         mos("p", 1.0, 2.0, 1, "VNS", "PB", "VIN"),
         mos("p", 1.0, 2.0, 1, "VCN", "PB", "VIN"),
         mos("p", 1.0, 4.0, 1, "VCP", "VCP", "VIN"),
@@ -239,8 +250,21 @@ def draw():
             kit.via(top, spine_x[net], yc, "Metal2", "Metal3")
             reach[net].append(yc)
 
+    # rpt, foot on the first row's track and head on the ring
+    west = -1.5 - 0.4
+    xr = west - RPT_CLEAR - 0.7
+    foot = placed[0][1] + rows[0].tracks[(RPT["foot"], "top")]
+    yr = foot + 0.28
+    res = rows[0].device("rppd", w=um(RPT["w"]), l=um(RPT["l"]), b=0)
+    top.add(gdstk.Reference(res, (xr, yr)))
+    kit.via(top, xr + 0.25, foot)
+    track = min(x for net, side, x in rows[0].vias if (net, side) == (RPT["foot"], "top"))
+    kit.rect(top, "Metal2", xr + 0.05, foot - 0.2, track, foot + 0.2)
+
     # substrate ring
-    x0, y0 = -1.5 - 0.4 - 2.0 - RING, -2.0 - RING
+    x0, y0 = xr - 0.2 - RPT_CLEAR - RING, -2.0 - RING
+    head = yr + RPT["l"] + 0.28
+    kit.rect(top, "Metal1", x0 + 0.5, head - 0.15, xr + 0.48, head + 0.15)
     x1 = x_spine0 + (len(NETS) - 1) * SPINE + 2.0 + RING
     y1 = height + 2.0 + RING
     kit.tap_ring(top, "ptap1", x0, y0, x1, y1, RING, prefix="ea_ring")
