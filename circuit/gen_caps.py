@@ -2,7 +2,7 @@
 """Writes circuit/ldo_caps.sp: cf = 3 cc from one cap_cmim unit."""
 from pathlib import Path
 
-CC_UNITS = 32
+CC_UNITS = 48
 CF_UNITS = 3 * CC_UNITS
 UNIT = "w=25u l=25u"
 

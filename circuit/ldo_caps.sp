@@ -1,7 +1,7 @@
 * ldo_caps: compensation array, written by circuit/gen_caps.py
 .subckt ldo_caps VOUT BUF CXC CFN V1 VSS
 
-* cf: 96 units, top plates on cxf
+* cf: 144 units, top plates on cxf
 XCF1 CXF VOUT cap_cmim w=25u l=25u
 XCF2 CXF VOUT cap_cmim w=25u l=25u
 XCF3 CXF VOUT cap_cmim w=25u l=25u
@@ -98,9 +98,57 @@ XCF93 CXF VOUT cap_cmim w=25u l=25u
 XCF94 CXF VOUT cap_cmim w=25u l=25u
 XCF95 CXF VOUT cap_cmim w=25u l=25u
 XCF96 CXF VOUT cap_cmim w=25u l=25u
+XCF97 CXF VOUT cap_cmim w=25u l=25u
+XCF98 CXF VOUT cap_cmim w=25u l=25u
+XCF99 CXF VOUT cap_cmim w=25u l=25u
+XCF100 CXF VOUT cap_cmim w=25u l=25u
+XCF101 CXF VOUT cap_cmim w=25u l=25u
+XCF102 CXF VOUT cap_cmim w=25u l=25u
+XCF103 CXF VOUT cap_cmim w=25u l=25u
+XCF104 CXF VOUT cap_cmim w=25u l=25u
+XCF105 CXF VOUT cap_cmim w=25u l=25u
+XCF106 CXF VOUT cap_cmim w=25u l=25u
+XCF107 CXF VOUT cap_cmim w=25u l=25u
+XCF108 CXF VOUT cap_cmim w=25u l=25u
+XCF109 CXF VOUT cap_cmim w=25u l=25u
+XCF110 CXF VOUT cap_cmim w=25u l=25u
+XCF111 CXF VOUT cap_cmim w=25u l=25u
+XCF112 CXF VOUT cap_cmim w=25u l=25u
+XCF113 CXF VOUT cap_cmim w=25u l=25u
+XCF114 CXF VOUT cap_cmim w=25u l=25u
+XCF115 CXF VOUT cap_cmim w=25u l=25u
+XCF116 CXF VOUT cap_cmim w=25u l=25u
+XCF117 CXF VOUT cap_cmim w=25u l=25u
+XCF118 CXF VOUT cap_cmim w=25u l=25u
+XCF119 CXF VOUT cap_cmim w=25u l=25u
+XCF120 CXF VOUT cap_cmim w=25u l=25u
+XCF121 CXF VOUT cap_cmim w=25u l=25u
+XCF122 CXF VOUT cap_cmim w=25u l=25u
+XCF123 CXF VOUT cap_cmim w=25u l=25u
+XCF124 CXF VOUT cap_cmim w=25u l=25u
+XCF125 CXF VOUT cap_cmim w=25u l=25u
+XCF126 CXF VOUT cap_cmim w=25u l=25u
+XCF127 CXF VOUT cap_cmim w=25u l=25u
+XCF128 CXF VOUT cap_cmim w=25u l=25u
+XCF129 CXF VOUT cap_cmim w=25u l=25u
+XCF130 CXF VOUT cap_cmim w=25u l=25u
+XCF131 CXF VOUT cap_cmim w=25u l=25u
+XCF132 CXF VOUT cap_cmim w=25u l=25u
+XCF133 CXF VOUT cap_cmim w=25u l=25u
+XCF134 CXF VOUT cap_cmim w=25u l=25u
+XCF135 CXF VOUT cap_cmim w=25u l=25u
+XCF136 CXF VOUT cap_cmim w=25u l=25u
+XCF137 CXF VOUT cap_cmim w=25u l=25u
+XCF138 CXF VOUT cap_cmim w=25u l=25u
+XCF139 CXF VOUT cap_cmim w=25u l=25u
+XCF140 CXF VOUT cap_cmim w=25u l=25u
+XCF141 CXF VOUT cap_cmim w=25u l=25u
+XCF142 CXF VOUT cap_cmim w=25u l=25u
+XCF143 CXF VOUT cap_cmim w=25u l=25u
+XCF144 CXF VOUT cap_cmim w=25u l=25u
 XRZF CXF CFN VSS rppd w=1u l=230.8u b=0                     $ rzf 60 kohm
 
-* cc: 32 units, top plates on v1
+* cc: 48 units, top plates on v1
 XCC1 V1 CXC cap_cmim w=25u l=25u
 XCC2 V1 CXC cap_cmim w=25u l=25u
 XCC3 V1 CXC cap_cmim w=25u l=25u
@@ -133,5 +181,21 @@ XCC29 V1 CXC cap_cmim w=25u l=25u
 XCC30 V1 CXC cap_cmim w=25u l=25u
 XCC31 V1 CXC cap_cmim w=25u l=25u
 XCC32 V1 CXC cap_cmim w=25u l=25u
+XCC33 V1 CXC cap_cmim w=25u l=25u
+XCC34 V1 CXC cap_cmim w=25u l=25u
+XCC35 V1 CXC cap_cmim w=25u l=25u
+XCC36 V1 CXC cap_cmim w=25u l=25u
+XCC37 V1 CXC cap_cmim w=25u l=25u
+XCC38 V1 CXC cap_cmim w=25u l=25u
+XCC39 V1 CXC cap_cmim w=25u l=25u
+XCC40 V1 CXC cap_cmim w=25u l=25u
+XCC41 V1 CXC cap_cmim w=25u l=25u
+XCC42 V1 CXC cap_cmim w=25u l=25u
+XCC43 V1 CXC cap_cmim w=25u l=25u
+XCC44 V1 CXC cap_cmim w=25u l=25u
+XCC45 V1 CXC cap_cmim w=25u l=25u
+XCC46 V1 CXC cap_cmim w=25u l=25u
+XCC47 V1 CXC cap_cmim w=25u l=25u
+XCC48 V1 CXC cap_cmim w=25u l=25u
 XCS CXC BUF cap_cmim w=13u l=13u                            $ cs bypasses rzc above ~0.5 MHz
 .ends ldo_caps

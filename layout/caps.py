@@ -3,8 +3,8 @@ import gdstk
 import kit
 
 # unit counts, may follow the loop design
-CF_UNITS = 96
-CC_UNITS = 32
+CF_UNITS = 144
+CC_UNITS = 48
 
 COLUMNS = 16              # active columns, dummies aside
 CC_COLUMNS = 6            # cc block width, on the west edge
@@ -17,6 +17,9 @@ MARGIN = 2.0              # tie ring to nearest metal
 BRIDGE = 6.0              # same-net joints across a gap
 ROUTE = 2.0               # exit straps
 TAB = 3.6                 # dummy tie tab beyond the mim edge
+SHIELD = 1.0              # shield beyond the cc metal5 edge
+SLOT = 0.6                # M1.f beside wide metal
+SPINE = 2.0
 
 ROWS = -(-(CF_UNITS + CC_UNITS) // COLUMNS)
 CC_ROWS = -(-CC_UNITS // CC_COLUMNS)
@@ -164,8 +167,37 @@ def draw():
     kit.rect(cell, "TopMetal1", pad - 1.0, cs_y + CS - 1.0, pad + 1.0, cxc_y)
 
     # buf: bottom plate of cs
-    kit.rect(cell, "Metal5", 0.0, cs_y + CS / 2 - 2.5, cs_x, cs_y + CS / 2 + 2.5)
-    kit.port(cell, "Metal5", "BUF", 0.5, cs_y + CS / 2)
+    buf_y = cs_y + CS / 2
+    kit.rect(cell, "Metal5", 0.0, buf_y - 2.5, cs_x, buf_y + 2.5)
+    kit.port(cell, "Metal5", "BUF", 0.5, buf_y)
+
+    # cc shield on metal1, tied to buf
+    # One strip a column, slotted under the gaps, keeps every part under the 30 um that Slt.c
+    # allows without slits, because Slt.e1 forbids slit shapes over the mim.
+    cc = [key for key, group in site.items() if group == "cc"]
+    first, last = min(c for c, _ in cc), max(c for c, _ in cc)
+    if len(cc) != (last - first + 1) * CC_ROWS:
+        raise ValueError("the cc shield needs cc units in a full rectangle, or it reaches under cf")
+    bottom = origin(0, min(r for _, r in cc))[1] - 0.6 - SHIELD
+    top = origin(0, max(r for _, r in cc))[1] + UNIT + 0.6 + SHIELD
+    west = origin(first, 0)[0] - 0.6 - SHIELD
+    east = origin(last, 0)[0] + UNIT + 0.6 + SHIELD
+    edges = [west] + [origin(c, 0)[0] + mid + side * SLOT / 2 for c in range(first, last) for side in (-1, 1)] + [east]
+    for left, right in zip(edges[::2], edges[1::2]):
+        kit.rect(cell, "Metal1", left, bottom, right, top)
+    kit.rect(cell, "Metal1", west, bottom, east, bottom + SPINE)
+
+    # buf up to the shield under the cxc exit
+    stack = (cs_x - 2.6, buf_y - 2.0, cs_x - 0.8, buf_y + 2.0)
+    for layer in ("Metal1", "Metal2", "Metal3", "Metal4"):
+        kit.rect(cell, layer, *stack)
+    for i in range(3):
+        for j in range(6):
+            x, y = stack[0] + 0.3 + 0.6 * i, stack[1] + 0.5 + 0.6 * j
+            for cut in kit.CUTS:
+                kit.rect(cell, cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    kit.rect(cell, "Metal1", stack[0], stack[1], stack[2], cxc_y + 1.5)
+    kit.rect(cell, "Metal1", stack[0], cxc_y - 1.5, west, cxc_y + 1.5)
 
     # cxf: cf top plates out west onto rzf's north head
     x = origin(1, cxf_row)[0]
