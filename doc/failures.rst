@@ -130,3 +130,73 @@ Output stage (ldo_drv, ldo_pass, ldo_sense, ldo_buf)
     modulation and I2's low VSD took a third of I2/N. Fix: I2 = 3 uA.
 22. **Block bench picked the wrong zero-load V1**: interpolating a swept V1 on a 0.6 A/V slope.
     Fix: bisection on the load current.
+
+Loop with the layout's capacitance
+----------------------------------
+
+Figures in this section are from ``signoff sim signoff/ldo.toml stability`` at the corner named,
+on the commit named, unless a line says otherwise. "Schematic with estimates" means every leaf as a
+schematic with estimated wire loads; "extracted" means the drawn leaves extracted (capacitance only)
+and the pass device and divider as schematics.
+
+23. **The layout's capacitance on V1 took the zero-load margin below the row** (schematic with
+    estimates, on d1cac9b): with 160 fF for Cc's bottom plates on CXC and 90 fF more for the V1
+    strap, the V1-break margin at 0 mA, 4.7 uF fell to 38.0 deg at tt and 33.1 deg at ss_cold, and
+    ff_hot reached 40.2 deg at 0.1 mA. Cause: above the zero 1/(Rzc Cc), Cc ties CXC to V1, so CXC's
+    capacitance and Rzc put a pole inside the inner loop V1 -> VG -> BUF -> Cc -> V1, whose crossover
+    sat near 130 kHz. Fixes: items 25 to 28.
+24. **Rzc as a MOS resistor that tracks 1/gm** (attempt 1 of a zero that follows the loop over
+    temperature; not kept). Four series NMOS in weak-inversion triode, their gate one VGS of a
+    diode at 1/64 of their density above BUF, fed 1 uA. Schematic with estimates: 50 mA became
+    unstable at tt (-22 deg) and ss_cold failed 10 of 12 points. Cause: BUF rises to 0.92 V at
+    10 mA and 1.24 V at 50 mA (M8 at W/L 5 on Ms2's current), so the diode's gate, BUF + 0.74 V,
+    reaches VIN and the resistor opens. Fix: none in this form; Rzc stays an rppd, and the
+    tracking went into the bias instead (item 27).
+25. **A false improvement from the driver alone.** Shrinking M6 from 8 fingers to 2 gave 94 to
+    108 deg at light load, because the high clamp's replica, still on the old ratio, now fired at
+    zero load and loaded V1. Fix: M6 at W/L 2 (four 0.5 um x 1 um fingers) with the replicas on
+    the same finger (M6L = M6/2, M6H = M6/4), MPX : MPY = 6 : 1 and IDY one NB unit, so the
+    clamp acts at 3 x I1 by a ratio of matched devices. The honest gain was 4 deg at the
+    zero-load V1 break (tt 38.0 -> 42.8).
+26. **Attempt 2 (kept in part): Cs, Cc and Rzc.** On 053df6c with the estimates: Cs 9 -> 13 um,
+    Cc 20 -> 32 units (Cf 96), Rzc 1.68 -> 1.27 Mohm, which keeps K Rzc^2 Cc and raises Rzc's pole.
+    Worst 52.2 deg (tt), 47.6 (ss_cold), 45.0 (ff_hot); extracted on 7429e96: 53.6, 48.9, 45.05
+    deg. The two zero-load points still parted with temperature: 0 mA, 22 uF at 64.8 / 54.2 /
+    45.1 deg (ss_cold / tt / ff_hot, FB break) against 0 mA, 4.7 uF at 48.9 / 53.6 / 59.0 deg
+    (V1 break). Cause: the Cc-Miller gain K = beta gm1 (Mp/Ms2) gm8 goes as 1/T^2 in weak inversion
+    against a fixed Rzc.
+27. **Attempt 3 (kept): a bias current that goes as T/R.** The bias now comes from IBIAS through a
+    delta-VGS cell: ma carries IBIAS, mb at 8 x its density holds n UT ln 8 across a 79 kohm rppd,
+    and PB and NB carry that current (1 uA at 27 C). Every weak-inversion gm of the loop then goes
+    as 1/R(rppd), as the zero's 1/Rzc does. An ideal PTAT IBIAS at the bench had first shown the
+    gain (schematic with estimates: ff_hot 0 mA, 22 uF 38.2 -> 42.3 deg). With the bleeder cut to
+    16 uA (the quiescent current fell from 57.4 to 53.3 uA at tt, schematic), extracted on cd08781:
+    worst 51.7 (tt), 50.1 (ss_cold), 47.5 deg (ff_hot).
+28. **Cc's bottom plates shielded onto BUF** (kept): a Metal1 plate on BUF under the Cc group takes
+    CXC's 315 fF to substrate down to 30 fF (extracted ldo_caps at 48 units, ``signoff run
+    signoff/ldo_caps.toml``), as 402 fF from CXC to BUF, a low-impedance node, where it adds to Cs.
+    With V1's load gone, Cc could grow to 48 units (Cf 144) at the same Rzc, which lifts the
+    0 mA, 22 uF point. Extracted on 3c6d290: worst 59.0 (tt), 59.7 (ss_cold), 55.5 deg (ff_hot).
+    Cost: the array grows to 572 x 430 um (2.5 x 10^5 um2).
+29. **Power-up error at ff_hot, 22 uF, no load, 12.16 mV** (schematic, after item 27's bleeder
+    cut, ``signoff sim ... startup --corner ff_hot --schematic``): VOUT was still draining its
+    overshoot at the 2 ms read. Cause: the bleeder fell from 22 to 16 uA, and the pull-down MPD
+    now waits for V1 to reach 3 x I1 instead of 2 x I1 (item 25). Fix: MPD at 3000 x MNW instead of
+    1000: 4.37 mV at ff_hot, 4.17 mV at tt.
+
+Layout
+------
+
+30. **Sense mirror row at ff_hot**: Ms2/Ms1 read 2.097 with SNS2 held at 0.9 V and VIN at 3.3 V
+    (limit 1.96 to 2.04). Cause: channel-length modulation at L = 0.5 um, 2.4 V across Ms2 against
+    0.78 V across the diode Ms1; the schematic reads the same, so it is not the drawing. Fix: the
+    kind-analog row judges the ratio with both replicas at one VSD (2.000 at every corner), which is
+    what the common-centroid row sets; the ratio at 0.9 V is printed beside it.
+31. **rppd PCell with bends dropped a pSD rectangle**: the kit's PCell raised an error in its pSD
+    notch fill for b >= 2 with ps between about 0.36 and 0.67 um, and KLayout went on. Fix: Rzc is
+    drawn with ps = 0.18 um (60 stripes of 40.95 um, b = 59), and the schematic carries the same
+    b, l and ps. A straight l = 2500 um had read 1 % long in LVS (each bend counts 1.18 um there and
+    0.73 um in the model).
+32. **CXF shorted to V1 in ldo_caps** (LVS): with Cc four columns wide it filled the array's west
+    side, and the CXF strap landed on a Cc unit. Fix: Cc six columns wide, one compact group in the
+    south-west.
