@@ -8,15 +8,15 @@ GDS = os.path.join(HERE, "..", "build", "gds")
 
 # block origins in um; the pass device and the divider stay schematic and are shown as boxes
 PLACE = {
-    "ldo_ea": (0.0, 0.0),
-    "ldo_drv": (100.0, 0.0),
-    "ldo_buf": (100.0, 130.0),
-    "ldo_sense": (100.0, 230.0),
-    "ldo_caps": (200.0, 0.0),
+    "ldo_ea": (6.0, 4.0),
+    "ldo_drv": (105.0, 4.0),
+    "ldo_buf": (105.0, 90.0),
+    "ldo_sense": (105.0, 160.0),
+    "ldo_caps": (185.0, 0.0),
 }
 BOXES = {
-    "ldo_pass (schematic)": (0.0, 420.0, 640.0, 520.0),
-    "ldo_div (schematic)": (0.0, 280.0, 90.0, 410.0),
+    "ldo_pass (schematic)": (0.0, 445.0, 760.0, 545.0),
+    "ldo_div (schematic)": (0.0, 230.0, 95.0, 435.0),
 }
 RUNS = [("V1", "ldo_ea", "ldo_drv"), ("V1", "ldo_drv", "ldo_caps"), ("CFN", "ldo_ea", "ldo_caps"),
         ("BUF", "ldo_buf", "ldo_caps"), ("CXC", "ldo_buf", "ldo_caps"), ("VG", "ldo_drv", "ldo_sense")]
