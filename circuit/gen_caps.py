@@ -11,7 +11,7 @@ lines = ["* ldo_caps: compensation array, written by circuit/gen_caps.py",
          "",
          f"* cf: {CF_UNITS} units, top plates on cxf"]
 lines += [f"XCF{i} CXF VOUT cap_cmim {UNIT}" for i in range(1, CF_UNITS + 1)]
-lines += ["XRZF CXF CFN VSS rppd w=1u l=230.8u b=0                     $ rzf 60 kohm",
+lines += ["XRZF CXF CFN VSS rppd w=1u l=173u b=0                       $ rzf 45 kohm",
           "",
           f"* cc: {CC_UNITS} units, top plates on v1"]
 lines += [f"XCC{i} V1 CXC cap_cmim {UNIT}" for i in range(1, CC_UNITS + 1)]

@@ -146,7 +146,7 @@ XCF141 CXF VOUT cap_cmim w=25u l=25u
 XCF142 CXF VOUT cap_cmim w=25u l=25u
 XCF143 CXF VOUT cap_cmim w=25u l=25u
 XCF144 CXF VOUT cap_cmim w=25u l=25u
-XRZF CXF CFN VSS rppd w=1u l=230.8u b=0                     $ rzf 60 kohm
+XRZF CXF CFN VSS rppd w=1u l=173u b=0                       $ rzf 45 kohm
 
 * cc: 48 units, top plates on v1
 XCC1 V1 CXC cap_cmim w=25u l=25u

@@ -5,6 +5,7 @@ import kit
 # unit counts, may follow the loop design
 CF_UNITS = 144
 CC_UNITS = 48
+RZF_L = 173.0            # rzf, um of 1 um rppd
 
 COLUMNS = 16              # active columns, dummies aside
 CC_COLUMNS = 6            # cc block width, on the west edge
@@ -60,7 +61,7 @@ def draw():
     cell = gdstk.Cell("ldo_caps")
     unit = kit.bare(kit.pcell("cmim", "unit", w=um(UNIT), l=um(UNIT)), "caps_unit")
     cs = kit.bare(kit.pcell("cmim", "cs", w=um(CS), l=um(CS)), "caps_cs")
-    rzf = kit.bare(kit.pcell("rppd", "rzf", w="1u", l="230.8u", b=0), "caps_rzf")
+    rzf = kit.bare(kit.pcell("rppd", "rzf", w="1u", l=f"{RZF_L}u", b=0), "caps_rzf")
     tm1 = kit.bare(kit.pcell("via_stack", "m1tm1", b_layer="Metal1", t_layer="TopMetal1"), "caps_m1tm1")
     site = groups()
 
@@ -204,9 +205,9 @@ def draw():
     centre = rzf_x + 0.5
     kit.rect(cell, "TopMetal1", centre - 0.82, cxf_y - ROUTE / 2, x + hi, cxf_y + ROUTE / 2)
     cell.add(gdstk.Reference(tm1, (centre, cxf_y)))
-    rzf_y = cxf_y - 2.0 - 230.8
+    rzf_y = cxf_y - 2.0 - RZF_L
     cell.add(gdstk.Reference(rzf, (rzf_x, rzf_y)))
-    kit.rect(cell, "Metal1", rzf_x + 0.02, rzf_y + 230.93, rzf_x + 0.98, cxf_y + 0.31)
+    kit.rect(cell, "Metal1", rzf_x + 0.02, rzf_y + RZF_L + 0.13, rzf_x + 0.98, cxf_y + 0.31)
 
     # cfn: rzf's south head out west on metal2
     cfn_y = rzf_y - 2.0
