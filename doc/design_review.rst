@@ -3,7 +3,9 @@ Design review of the plan
 
 Before design work the plan was reviewed by reviewers who had only the requirements and the plan;
 they worked cases by hand (no simulation) and reported the faults they could show. A second review
-of the plan added three cases (S1 to S3). The table keeps each case, its severity, what was done,
+of the plan added three cases (S1 to S3). A review of the first cut and of the plan's next stages
+added eight more (T1 to T8); it read every circuit and bench and ran the crossings and the parasitic
+case on the first cut's schematic. The table keeps each case, its severity, what was done,
 and the test or run that covers it. Figures are from the schematic (transistor netlists with
 estimated wire loads); **run A** is the whole ``signoff run signoff/ldo.toml`` on the design as
 committed in 80222d7, 2026-12-24 (the configuration CI runs); block figures come from the block benches named.
@@ -115,3 +117,95 @@ committed in 80222d7, 2026-12-24 (the configuration CI runs); block figures come
        overshoot decays, and counts it in dv_mv: 11.2 mV at tt, where the second up-step is the
        largest, 13.8 mV at worst (ff_hot, 4.7 uF), run A.
      - row load_step
+
+Review of the first cut
+-----------------------
+
+Figures in this table are from the design as committed in fa13410 with the five leaves drawn and
+extracted (capacitance only), ldo_pass and ldo_div as schematics and the wire loads between blocks
+estimated, unless a line names another source. **Run B** is the whole ``signoff run`` of every
+configuration in a clean clone (the run CI makes, README); the crossings come from ``make
+crossings`` (doc/crossings.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 34 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - T1
+     - Layout adds ~0.25 pF on V1 that no schematic run held: Cc's bottom plates on CXC, which Cc
+       ties to V1 above a few kHz, and the V1 strap; 0.25 pF took the 0 mA, 4.7 uF margin to
+       33.5 deg at ss_cold.
+     - serious
+     - Held (failures item 23: 33.1 deg at ss_cold with the estimates in place). The loop was
+       re-made with the estimates in place (items 25 to 27), then the array was drawn with a
+       Metal1 shield on BUF under the Cc group, so the bottom plates' 315 fF go to BUF and 30 fF
+       stay on CXC (item 28). Cc is one 6 x 8 group on the array's west edge, beside V1's exit.
+       The extracted core: worst 56.5 deg at tt, 58.7 at ss_cold, 55.2 at ff_hot.
+     - row phase_margin on the extracted leaves, every corner; ldo_caps' own configuration prints
+       the CXC and V1 capacitances
+   * - T2
+     - Crossings at 41.6 to 45.7 deg, power-up error 10.1 mV at ff, 85 C, 1.6 V; the split rppd
+       and MIM case missing.
+     - serious
+     - Held: on 053df6c the crossings failed at two phase-margin points and four power-up points
+       (doc/crossings.rst). Twelve crossings, splits included, run by ``make crossings``; on the
+       final design every point passes, worst phase margin 53.3 deg (ff, 85 C, 1.6 V, 0 mA, 22 uF)
+       and worst power-up error in doc/crossings.rst. The failed cases are rows of
+       signoff/crossings.toml, run by CI.
+     - signoff/crossings.toml: phase_margin at every crossing, regulation_crossings
+   * - T3
+     - The zero-load points part with temperature: K ~ gm1 gm8 falls 2.4 x from -40 to 85 C
+       against a fixed Rzc; the recorded levers trade the two points.
+     - serious
+     - Held (item 26: 0 mA, 22 uF at 64.8 / 54.2 / 45.1 deg over ss_cold / tt / ff_hot against
+       0 mA, 4.7 uF at 48.9 / 53.6 / 59.0). A MOS Rzc was tried and failed on headroom (item 24).
+       The bias now comes from a delta-VGS cell over an rppd, so every weak-inversion gm of the
+       loop goes as 1/R, as the zero's 1/Rzc does (item 27). The spread of the worst point over
+       the three corners fell from 8.5 to 4.2 deg (extracted).
+     - row phase_margin at every corner and crossing; mismatch configuration
+   * - T4
+     - The pull-down detector sits within 2 x of its threshold at no load; a few % of parts would
+       turn MPD on.
+     - serious
+     - Held. M6H is a quarter of M6 on M6's finger and sits among M6's fingers in one row with
+       M6L and dummies; MPX : MPY = 6 : 1 and IDY, IDW are single NB units, so the clamp and the
+       pull-down act at 3 x I1 by a ratio of matched devices (ldo_drv's own row: 2.90 to 2.95).
+       No-load current over 20 mismatch samples at 1.8 and 3.3 V: 51.3 to 58.4 uA; zero-load
+       phase margin over the same samples: 54.9 deg at worst (signoff/mismatch.toml, on 3c487af).
+     - ldo_drv configuration (clamp_ratio); signoff/mismatch.toml
+   * - T5
+     - The planned model omits the clamps, the pull-down, the floors of the pass and replica
+       currents and the current limits, which set the transistors' load step.
+     - serious
+     - Not built in this stage: the model comes next and is listed in signoff/pending.
+     - model_load_step (pending)
+   * - T6
+     - The low clamp does not clamp at ss and -40 C (V1 falls to ~0.55 V at 1.6 V).
+     - minor
+     - Shown in the block bench: with the amplifier sinking 2 uA, out_dc holds V1 at 0.665 V at
+       ss_cold (1.6 V, -40 C), 241 mV below the zero-load V1 (``bench/blocks/run
+       bench/blocks/out_dc.sp ss_cold``, on fa13410), and at 0.69 V at ss, -40 C, 3.3 V (``make
+       crossings``). The smaller M6 (failures item 25) raised V1's operating point, so the follower
+       MCL has the headroom the case found missing. Start-up and dropout pass at every corner and
+       crossing.
+     - block bench out_dc at the crossings; rows regulation, dropout
+   * - T7
+     - The gain margin is read above the first crossing only; the 0 mA, 22 uF loop sits near
+       -180 deg below its zero (conditional stability).
+     - minor
+     - Held: the stability bench prints pm_below_deg, the least margin below the first crossing
+       (gloam.loopgain, with tests). At the V1 break it reads 3 to 20 deg, the two integrators
+       of the inner loop below its crossover; at the FB break 23 deg and more.
+     - stability bench (pm_below_fb_deg, pm_below_v1_deg)
+   * - T8
+     - Mp's source strap drops ~5 mV at 50 mA, so the replicas carry 2 to 4 % more than Ip/k1
+       unless their sources are Kelvin-connected.
+     - minor
+     - The sense block's sources leave on one VIN strap, and ldo_top ties ldo_sense to the pass
+       device's source node VINP, not to the analog branch VINA.
+     - rows psr_1k and load_step at 50 mA
