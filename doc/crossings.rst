@@ -7,7 +7,7 @@ the ends against each other, and take the rppd and cap_cmim corners against the 
 against each other. Before the corners count as closed, the regulator's loop and start-up and the
 shortest bench of each block are run once at every crossing.
 
-``make crossings`` runs them outside CI and takes about 10 minutes on 3 cores. The regulator's
+``make crossings`` runs them outside CI and takes about 25 minutes on 3 cores. The regulator's
 benches run through ``signoff sim signoff/crossings.toml BENCH --corner C``, the block benches
 through ``bench/blocks/run DECK C``. Benches run three at a time, one core each. A failed run does
 not stop the others, and the command exits non-zero, naming each run, when a simulation crashed or a
@@ -144,12 +144,241 @@ that could not be run.
 Results
 -------
 
-Run on commit 053df6c, exported whole with ``git archive``, by ``make crossings``. The figures come
-from the schematic (transistor netlists with estimated wire loads), not from an extraction. All 72
-runs completed and every figure was printed.
+The figures below are from ``make crossings`` on commit fa13410 (the README and the last wire-load
+and comment commits after it change no device). The five drawn leaves are simulated from their
+extracted netlists (capacitance only), ldo_pass and ldo_div from their schematics, with the wire loads
+between blocks estimated. All 72 runs completed, every figure was printed, and no point is past its
+limit. The worst phase margin is 53.3 deg (ff_hot_lv, 0 mA, 22 uF, FB break), short of the 55 deg
+design target, and the least gain margin 12.6 dB (ff_cold_hv, 50 mA, 4.7 uF).
 
-Six points are past their limits. The sign-off corners' figures beside them come from
-``signoff sim signoff/ldo.toml stability`` on the same tree.
+Regulator, worst point of each corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - Worst PM (deg)
+     - Worst start-up error (mV)
+   * - ss_cold_hv
+     - 55.6 at 50 mA, 4.7 uF, FB
+     - 2.64 at 0 mA, 22 uF
+   * - ss_hot_lv
+     - 55.6 at 0 mA, 4.7 uF, V1
+     - 6.53 at 0 mA, 22 uF
+   * - ff_hot_lv
+     - 53.3 at 0 mA, 22 uF, FB
+     - 5.29 at 0 mA, 22 uF
+   * - ff_cold_hv
+     - 60.3 at 0 mA, 4.7 uF, V1
+     - 1.93 at 0 mA, 22 uF
+   * - sf_cold_lv
+     - 58.6 at 0 mA, 4.7 uF, V1
+     - 3.01 at 0 mA, 22 uF
+   * - fs_hot_hv
+     - 55.8 at 0 mA, 4.7 uF, V1
+     - 5.28 at 0 mA, 22 uF
+   * - ss_pass_bcs
+     - 60.3 at 0 mA, 4.7 uF, V1
+     - 3.02 at 0 mA, 22 uF
+   * - ff_pass_wcs
+     - 56.1 at 0 mA, 4.7 uF, V1
+     - 5.18 at 0 mA, 22 uF
+   * - split_rw_cb_ss
+     - 58.0 at 0 mA, 4.7 uF, V1
+     - 3.50 at 0 mA, 22 uF
+   * - split_rb_cw_ss
+     - 61.0 at 0 mA, 4.7 uF, V1
+     - 3.06 at 0 mA, 22 uF
+   * - split_rw_cb_ff
+     - 56.1 at 0 mA, 4.7 uF, V1
+     - 5.19 at 0 mA, 22 uF
+   * - split_rb_cw_ff
+     - 59.1 at 0 mA, 4.7 uF, V1
+     - 4.59 at 0 mA, 22 uF
+
+Error amplifier and divider. The amplifier's phase margin is that of the bench's 3 pF load, not of
+the regulator's loop. The saturation margin is the least VDS - VDSsat over the amplifier's devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 18 12 16 16
+
+   * - Corner
+     - EA A0 (dB) / PM 3 pF (deg)
+     - EA sat. margin, vdd / 1.4 V (mV)
+     - EA Iq (uA)
+     - Divider VOUT error (mV)
+     - Trim step min / max (mV)
+   * - ss_cold_hv
+     - 89.7 / 29.3
+     - 65.9 / 60.3
+     - 14.1
+     - 0.0804
+     - 2.49 / 2.5
+   * - ss_hot_lv
+     - 86.9 / 37.9
+     - 73.1 / 72.2
+     - 16.1
+     - 0.515
+     - 2.46 / 2.48
+   * - ff_hot_lv
+     - 87 / 33
+     - 76.5 / 75.7
+     - 18.4
+     - 0.132
+     - 2.5 / 2.51
+   * - ff_cold_hv
+     - 89.9 / 24.4
+     - 68.7 / 63.7
+     - 16.2
+     - 0.663
+     - 2.53 / 2.54
+   * - sf_cold_lv
+     - 89.6 / 29.2
+     - 64.3 / 63.3
+     - 14.4
+     - 0.254
+     - 2.51 / 2.52
+   * - fs_hot_hv
+     - 87.2 / 33.9
+     - 77.5 / 72.5
+     - 17.7
+     - 0.224
+     - 2.48 / 2.49
+   * - ss_pass_bcs
+     - 89.7 / 29.1
+     - 67.6 / 65.9
+     - 15.4
+     - 0.663
+     - 2.53 / 2.54
+   * - ff_pass_wcs
+     - 87.1 / 33.9
+     - 73.2 / 68.4
+     - 16.7
+     - 0.515
+     - 2.46 / 2.48
+   * - split_rw_cb_ss
+     - 89.3 / 32.2
+     - 61.8 / 60.3
+     - 13.4
+     - 0.0804
+     - 2.49 / 2.5
+   * - split_rb_cw_ss
+     - 89.7 / 29.1
+     - 67.6 / 65.9
+     - 15.4
+     - 0.663
+     - 2.53 / 2.54
+   * - split_rw_cb_ff
+     - 87.1 / 33.9
+     - 73.2 / 68.4
+     - 16.7
+     - 0.515
+     - 2.46 / 2.48
+   * - split_rb_cw_ff
+     - 87.3 / 30.8
+     - 80.9 / 75.7
+     - 19.1
+     - 0.132
+     - 2.5 / 2.51
+
+Output stage and V1 clamps. The room to a clamp is the least distance from V1 to that clamp's level
+over out_dc's six load points. The 50 mA point was reached at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 12 22 14
+
+   * - Corner
+     - V1 clamps lo / hi (V)
+     - V1 room to clamps lo / hi (mV)
+     - Load at pt5 (mA)
+     - Clamp overshoot hi / lo / hi2 (mV)
+     - Low-clamp recovery (ns)
+   * - ss_cold_hv
+     - 0.69 / 1.13
+     - 145 / 223
+     - 50
+     - 157 / 689 / 189
+     - 245
+   * - ss_hot_lv
+     - 0.58 / 1.28
+     - 173 / 377
+     - 50
+     - 184 / 579 / 191
+     - 238
+   * - ff_hot_lv
+     - 0.485 / 1.14
+     - 175 / 342
+     - 50
+     - 144 / 485 / 175
+     - 211
+   * - ff_cold_hv
+     - 0.594 / 1.01
+     - 144 / 206
+     - 50
+     - 136 / 593 / 173
+     - 220
+   * - sf_cold_lv
+     - 0.656 / 1.13
+     - 125 / 254
+     - 50
+     - 161 / 655 / 189
+     - 278
+   * - fs_hot_hv
+     - 0.51 / 1.14
+     - 210 / 309
+     - 50
+     - 148 / 509 / 177
+     - 205
+   * - ss_pass_bcs
+     - 0.665 / 1.17
+     - 136 / 263
+     - 50
+     - 168 / 664 / 195
+     - 309
+   * - ff_pass_wcs
+     - 0.485 / 1.1
+     - 212 / 302
+     - 50
+     - 137 / 485 / 172
+     - 200
+   * - split_rw_cb_ss
+     - 0.665 / 1.17
+     - 136 / 263
+     - 50
+     - 168 / 664 / 195
+     - 309
+   * - split_rb_cw_ss
+     - 0.665 / 1.17
+     - 136 / 263
+     - 50
+     - 168 / 664 / 195
+     - 309
+   * - split_rw_cb_ff
+     - 0.485 / 1.1
+     - 212 / 302
+     - 50
+     - 137 / 485 / 172
+     - 200
+   * - split_rb_cw_ff
+     - 0.485 / 1.1
+     - 212 / 302
+     - 50
+     - 137 / 485 / 172
+     - 200
+
+The low-clamp overshoot is large at every corner because the clamp's detector node starts at VSS,
+so V1 first falls to the amplifier's floor. The recovery time measures that.
+
+First run
+---------
+
+On commit 053df6c, before the PTAT bias, the shielded Cc group and the larger pull-down, the
+crossings were run from the schematic with estimated wire loads, and six points were past their
+limits. They are kept as rows of signoff/crossings.toml (the phase margin at every crossing, and
+the power-up error at the four hot crossings), which CI runs.
 
 .. list-table::
    :header-rows: 1
@@ -192,223 +421,3 @@ bleeder and the active pull-down remove the overshoot's charge. Three more phase
 1.2 deg of the limit: ff_cold_hv at 0 mA, 4.7 uF (45.8 deg, V1 break), split_rw_cb_ss at 0 mA,
 4.7 uF (46.1 deg, V1 break) and ff_hot_lv at 0.1 mA, 22 uF (46.1 deg, FB break).
 
-Regulator, worst point of each corner:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 40 40
-
-   * - Corner
-     - Phase margin (deg)
-     - Start-up error (mV)
-   * - ss_cold_hv
-     - **43.9** at 0 mA, 4.7 uF, V1 break
-     - 4.76 at 0 mA, 22 uF
-   * - ss_hot_lv
-     - 52.6 at 0 mA, 22 uF, FB break
-     - **12.88** at 0 mA, 22 uF
-   * - ff_hot_lv
-     - **42.3** at 0 mA, 22 uF, FB break
-     - **13.96** at 0 mA, 22 uF
-   * - ff_cold_hv
-     - 45.8 at 0 mA, 4.7 uF, V1 break
-     - 4.96 at 0 mA, 22 uF
-   * - sf_cold_lv
-     - 48.5 at 0 mA, 4.7 uF, V1 break
-     - 5.86 at 0 mA, 22 uF
-   * - fs_hot_hv
-     - 50.9 at 0 mA, 22 uF, FB break
-     - **13.05** at 0 mA, 22 uF
-   * - ss_pass_bcs
-     - 51.6 at 0 mA, 4.7 uF, V1 break
-     - 6.88 at 0 mA, 22 uF
-   * - ff_pass_wcs
-     - 52.3 at 0 mA, 4.7 uF, V1 break
-     - 11.47 at 0 mA, 22 uF
-   * - split_rw_cb_ss
-     - 46.1 at 0 mA, 4.7 uF, V1 break
-     - 5.87 at 0 mA, 22 uF
-   * - split_rb_cw_ss
-     - 52.9 at 0 mA, 4.7 uF, V1 break
-     - 6.94 at 0 mA, 22 uF
-   * - split_rw_cb_ff
-     - 51.9 at 0 mA, 22 uF, FB break
-     - 11.51 at 0 mA, 22 uF
-   * - split_rb_cw_ff
-     - 49.1 at 0 mA, 22 uF, FB break
-     - **13.53** at 0 mA, 22 uF
-
-Error amplifier and divider. The amplifier's phase margin is that of the bench's 3 pF load, not of
-the regulator's loop. The saturation margin is the least VDS - VDSsat over the amplifier's devices.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 18 12 14 20 12 14 14
-
-   * - Corner
-     - A0 (dB)
-     - PM, 3 pF (deg)
-     - Sat. margin at VIN / 1.4 V (mV)
-     - Iq (uA)
-     - Divider VOUT error (mV)
-     - Trim step min / max (mV)
-   * - ss_cold_hv
-     - 90.0
-     - 25.3
-     - 74.1 / 65.1
-     - 15.9
-     - 0.080
-     - 2.49 / 2.50
-   * - ss_hot_lv
-     - 86.8
-     - 39.3
-     - 69.8 / 68.5
-     - 14.2
-     - 0.515
-     - 2.46 / 2.48
-   * - ff_hot_lv
-     - 86.7
-     - 37.0
-     - 67.0 / 65.9
-     - 14.5
-     - 0.132
-     - 2.50 / 2.51
-   * - ff_cold_hv
-     - 90.1
-     - 23.0
-     - 71.6 / 64.0
-     - 16.3
-     - 0.663
-     - 2.53 / 2.54
-   * - sf_cold_lv
-     - 89.8
-     - 27.5
-     - 67.5 / 66.0
-     - 14.6
-     - 0.254
-     - 2.51 / 2.52
-   * - fs_hot_hv
-     - 87.1
-     - 35.5
-     - 73.6 / 66.0
-     - 15.4
-     - 0.224
-     - 2.48 / 2.49
-   * - ss_pass_bcs
-     - 89.7
-     - 29.2
-     - 67.4 / 65.1
-     - 14.3
-     - 0.663
-     - 2.53 / 2.54
-   * - ff_pass_wcs
-     - 87.1
-     - 33.8
-     - 73.3 / 65.9
-     - 15.6
-     - 0.515
-     - 2.46 / 2.48
-   * - split_rw_cb_ss
-     - 89.7
-     - 29.2
-     - 67.4 / 65.1
-     - 14.3
-     - 0.080
-     - 2.49 / 2.50
-   * - split_rb_cw_ss
-     - 89.7
-     - 29.2
-     - 67.4 / 65.1
-     - 14.3
-     - 0.663
-     - 2.53 / 2.54
-   * - split_rw_cb_ff
-     - 87.1
-     - 33.8
-     - 73.3 / 65.9
-     - 15.6
-     - 0.515
-     - 2.46 / 2.48
-   * - split_rb_cw_ff
-     - 87.1
-     - 33.8
-     - 73.3 / 65.9
-     - 15.6
-     - 0.132
-     - 2.50 / 2.51
-
-Output stage and V1 clamps. The room to a clamp is the least distance from V1 to that clamp's level
-over out_dc's six load points. The 50 mA point was reached at every corner.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 18 18 18 24 22
-
-   * - Corner
-     - Clamps lo / hi (V)
-     - Room lo / hi (mV)
-     - Overshoot hi / lo / hi again (mV)
-     - Low-clamp recovery (ns)
-   * - ss_cold_hv
-     - 0.690 / 1.13
-     - 145 / 223
-     - 157 / 689 / 189
-     - 245
-   * - ss_hot_lv
-     - 0.580 / 1.28
-     - 173 / 377
-     - 184 / 579 / 191
-     - 238
-   * - ff_hot_lv
-     - 0.485 / 1.14
-     - 175 / 342
-     - 144 / 485 / 175
-     - 211
-   * - ff_cold_hv
-     - 0.594 / 1.01
-     - 144 / 206
-     - 136 / 593 / 172
-     - 220
-   * - sf_cold_lv
-     - 0.656 / 1.13
-     - 125 / 254
-     - 161 / 655 / 189
-     - 278
-   * - fs_hot_hv
-     - 0.510 / 1.14
-     - 210 / 309
-     - 148 / 509 / 177
-     - 205
-   * - ss_pass_bcs
-     - 0.665 / 1.17
-     - 136 / 263
-     - 167 / 664 / 195
-     - 309
-   * - ff_pass_wcs
-     - 0.485 / 1.10
-     - 212 / 302
-     - 137 / 485 / 172
-     - 200
-   * - split_rw_cb_ss
-     - 0.665 / 1.17
-     - 136 / 263
-     - 167 / 664 / 195
-     - 309
-   * - split_rb_cw_ss
-     - 0.665 / 1.17
-     - 136 / 263
-     - 167 / 664 / 195
-     - 309
-   * - split_rw_cb_ff
-     - 0.485 / 1.10
-     - 212 / 302
-     - 137 / 485 / 172
-     - 200
-   * - split_rb_cw_ff
-     - 0.485 / 1.10
-     - 212 / 302
-     - 137 / 485 / 172
-     - 200
-
-The low-clamp overshoot is large at every corner because the clamp's detector node starts at VSS,
-so V1 first falls to the amplifier's floor. The recovery time measures that.

@@ -155,7 +155,7 @@ crossings`` (doc/crossings.rst).
      - Held: on 053df6c the crossings failed at two phase-margin points and four power-up points
        (doc/crossings.rst). Twelve crossings, splits included, run by ``make crossings``; on the
        final design every point passes, worst phase margin 53.3 deg (ff, 85 C, 1.6 V, 0 mA, 22 uF)
-       and worst power-up error in doc/crossings.rst. The failed cases are rows of
+       and worst power-up error 6.5 mV (ss, 85 C, 1.6 V, 22 uF). The failed cases are rows of
        signoff/crossings.toml, run by CI.
      - signoff/crossings.toml: phase_margin at every crossing, regulation_crossings
    * - T3
@@ -176,7 +176,7 @@ crossings`` (doc/crossings.rst).
        M6L and dummies; MPX : MPY = 6 : 1 and IDY, IDW are single NB units, so the clamp and the
        pull-down act at 3 x I1 by a ratio of matched devices (ldo_drv's own row: 2.90 to 2.95).
        No-load current over 20 mismatch samples at 1.8 and 3.3 V: 51.3 to 58.4 uA; zero-load
-       phase margin over the same samples: 54.9 deg at worst (signoff/mismatch.toml, on 3c487af).
+       phase margin over the same samples: 52.5 deg at worst (signoff/mismatch.toml, run B).
      - ldo_drv configuration (clamp_ratio); signoff/mismatch.toml
    * - T5
      - The planned model omits the clamps, the pull-down, the floors of the pass and replica
@@ -199,8 +199,8 @@ crossings`` (doc/crossings.rst).
        -180 deg below its zero (conditional stability).
      - minor
      - Held: the stability bench prints pm_below_deg, the least margin below the first crossing
-       (gloam.loopgain, with tests). At the V1 break it reads 3 to 20 deg, the two integrators
-       of the inner loop below its crossover; at the FB break 23 deg and more.
+       (gloam.loopgain, with tests). In run B it reads 5.3 to 39 deg at the V1 break, the two
+       integrators of the inner loop below its crossover, and 35.9 deg or more at the FB break.
      - stability bench (pm_below_fb_deg, pm_below_v1_deg)
    * - T8
      - Mp's source strap drops ~5 mV at 50 mA, so the replicas carry 2 to 4 % more than Ip/k1

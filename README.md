@@ -9,25 +9,29 @@ Adaptive Positive Feedback Compensation Handling 1-A Load Current", Electronics,
 load-tracking non-inverting driver, an inverting adaptive buffer in series with Cc, and Cf = 3 Cc,
 so no ESR zero is needed.
 
-Status: first-cut transistors for every block, wired and regulating. Every transistor row of the
-specification is met at the three corners, as schematics with estimated wire loads (the PSR
-stretch row is missed). Nothing is drawn yet and the behavioural model is not built: what is unmet
-or unbuilt is listed in `signoff/pending`, which CI prints.
+Status: every block is transistors; the error amplifier, driver, buffer, sense mirror and
+compensation array are drawn (gdstk on the kit's PCells, `layout/`) and pass DRC and LVS in their own
+configurations, and every locked row but the model's is met at the three corners with those five
+leaves extracted. The pass device and the divider stay schematics. The behavioural model and the
+datasheet are not built yet: what is unmet or unbuilt is listed in `signoff/pending`, which CI
+prints.
+
+![drawn core](doc/core.png)
 
 ## Block diagram
 
 ```
  VREF (0.4 V) ─►┐ ldo_ea: PMOS-input folded cascode                                 VIN
  FB ───────────►┤  pair ─► fold ─ M4B ─► V1 ─► ldo_drv ─► VG ─► ldo_pass: Mp (1000 units) ─► VOUT ─► load, COUT
- IBIAS (1 uA) ─►┘  (owns PB, NB)    ▲         ▲  M6 steals I1     │      + 22 uA bleeder            │
+ IBIAS (1 uA) ─►┘  (PTAT PB, NB)    ▲         ▲  M6 steals I1     │      + 16 uA bleeder            │
                                   CFN         │  from M7A;        ├─► ldo_sense Ms1 (diode on VG)  │
                                     │         │  M7B = 10 x M7A   └─► ldo_sense Ms2 (2 units)      │
                                     │         │                         │                        │
                                     │         │                         ▼                        │
                                     │         └── Cc ── Rzc ∥ Cs ── BUF ◄── ldo_buf: M8 diode    │
-                                    │            (20 units)                  + 3 uA floor        │
-                                    └── Rzf ── Cf (60 units = 3 Cc) ─────────────────────────────┘
-                                        (ldo_caps holds Cf, Cc, Rzf, Rzc and Cs)
+                                    │            (48 units)                  + 3 uA floor        │
+                                    └── Rzf ── Cf (144 units = 3 Cc)────────────────────────────┘
+                                        (ldo_caps: Cf, Cc, Rzf, Cs; ldo_buf: Rzc)
  VOUT ─► ldo_div: rppd string, 32 taps, 5-level NMOS tree mux, 5 inverters on VIN, TRIM4..0 ─► FB
 ```
 
@@ -35,65 +39,87 @@ The driver is non-inverting (V1 up, VG up) and tracks the load through the Ms1 r
 is inverting (VG up, BUF down) with an output resistance 1/gm8 that tracks the load through Ms2.
 Cc returns the buffer's signal to V1 (a Miller loop around the driver that splits the gate pole),
 with its own zero 1/(Rzc Cc); Cf returns VOUT to the amplifier's cascode node CFN through Rzf.
+The bias currents come from IBIAS through a delta-VGS cell over an rppd, so they go as T/R and the
+loop's weak-inversion gm follows 1/R as the zero does. A Metal1 plate on BUF under the Cc group
+takes Cc's bottom-plate capacitance off V1.
 
 ## Results
 
-All figures are from the **schematic** (transistor netlists with estimated wire loads; nothing is
-drawn yet), from **run A**: the whole `signoff run signoff/ldo.toml` (the configuration CI runs) on
-the design as committed in 80222d7, 2026-12-24, 2 min 54 s on 8 cores. "tt" is the worst value over
-the row's points at the typical corner; "all corners" the worst over tt, ss_cold (ss, 1.6 V, -40 C)
-and ff_hot (ff, 3.3 V, 85 C).
+**Run B** is the CI run (`.ci/run`, every configuration, in a fresh clone with an empty HOME) on
+commit 29235c7, 2026-12-24: 25 min 21 s on this machine's 8 cores, 241 tests passed, the leaves,
+crossings and mismatch configurations SIGNOFF PASS, `signoff/ldo.toml` SIGNOFF OPEN (only the
+model's row open, as pending lists). Source "extracted" means the five drawn leaves from their
+extracted netlists (capacitance only) with ldo_pass and ldo_div as schematics and the wire loads
+between blocks estimated (signoff labels such runs "schematic" because two blocks are not drawn).
+"All corners" is the worst over tt, ss_cold (ss, 1.6 V, -40 C) and ff_hot (ff, 3.3 V, 85 C).
 
-| Row | Limit | tt | All corners | Status |
-|---|---|---|---|---|
-| regulation_typical: \|VOUT - 1.200 V\| after power-up, code 16 | <= 12 mV | 6.92 mV (0 mA, 22 uF) | (tt only) | met |
-| regulation: the same at every corner | <= 12 mV | 6.92 mV | 9.71 mV (ff_hot, 0 mA, 22 uF) | met |
-| trimmed_accuracy: after trim at 27 C, VIN 1.6/3.3 V, 0/50 mA, -40/27/85 C, 20 mismatch samples | <= 12 mV | 3.04 mV | 4.22 mV (ff_hot) | met |
-| untrimmed_spread: VOUT - 1.200 V at code 16, 27 C, 20 samples (3 sigma about the mean) | datasheet | -3.63 to +5.30 mV | -3.71 to +5.40 mV | stretch, printed |
-| dropout: VOUT at 1.4 V below VOUT at 1.8 V, 50 mA | <= 1 % | -0.003 % | -0.003 % | met |
-| phase_margin: 0 to 50 mA, 4.7 and 22 uF, loop broken at FB and at V1 | >= 45 deg | 49.1 deg (0 mA, 4.7 uF) | 45.6 deg (ss_cold, 0 mA, 4.7 uF) | met |
-| noise: 10 Hz to 100 kHz at 10 mA, reference excluded | <= 80 uVrms | 36.4 uV (4.7 uF) | 38.4 uV (ff_hot) | met |
-| noise_stretch | <= 60 uVrms | 36.4 uV | 38.4 uV | met (stretch) |
-| psr_1k: 1 kHz, 50 mA, VIN 1.8 V | >= 50 dB | 66.9 dB | 65.8 dB (ss_cold) | met |
-| psr_100k: 100 kHz, 50 mA, VIN 1.8 V | >= 40 dB | 27.6 dB (4.7 uF) | 25.9 dB (ss_cold, 4.7 uF) | missed (stretch) |
-| load_step: 0.5 -> 50 -> 0.5 mA, 1 us edges, and a second step during the release | <= 40 mV | 11.2 mV (4.7 uF) | 13.8 mV (ff_hot, 4.7 uF) | met |
-| quiescent: no load, VIN current plus the 1 uA bias, from a transient | <= 60 uA | 56.2 uA | (tt only) | met |
-| model_load_step: Verilog-A model against the transistors | <= 20 % | - | - | not built (pending) |
+| Row | Limit | tt | All corners | Source | Status |
+|---|---|---|---|---|---|
+| regulation_typical: \|VOUT - 1.200 V\| after power-up, code 16 | <= 12 mV | 4.38 mV (0 mA, 22 uF) | (tt only) | extracted, run B | met |
+| regulation: the same at every corner | <= 12 mV | 4.38 mV | 4.58 mV (ff_hot, 0 mA, 22 uF) | extracted, run B | met |
+| trimmed_accuracy: after trim, 20 mismatch samples | <= 12 mV | 1.40 mV | 1.40 mV | extracted, run B | met |
+| untrimmed_spread: code 16, 27 C, 3 sigma about the mean | datasheet | -1.90 to +4.53 mV over the corners | | extracted, run B | stretch, printed |
+| dropout at 50 mA, 1.4 V against 1.8 V | <= 1 % | -0.003 % | -0.003 % | extracted, run B | met |
+| phase_margin: 0 to 50 mA, 4.7 and 22 uF, breaks at FB and V1 | >= 45 deg | 56.5 deg (0 mA, 4.7 uF) | 55.2 deg (ff_hot, 0 mA, 22 uF) | extracted, run B | met |
+| noise: 10 Hz to 100 kHz at 10 mA | <= 80 uVrms | 34.8 uV | 36.1 uV (ff_hot, 4.7 uF) | extracted, run B | met |
+| noise_stretch | <= 60 uVrms | 34.8 uV | 36.1 uV | extracted, run B | met (stretch) |
+| psr_1k: 1 kHz, 50 mA, 1.8 V | >= 50 dB | 73.2 dB | 73.0 dB (ff_hot, 22 uF) | extracted, run B | met |
+| psr_100k | >= 40 dB | 27.7 dB | 26.1 dB (ss_cold, 4.7 uF) | extracted, run B | missed (stretch) |
+| load_step: 0.5 -> 50 -> 0.5 mA and a second step | <= 40 mV | 16.9 mV | 17.6 mV (ff_hot, 4.7 uF) | extracted, run B | met |
+| quiescent: no load, from a transient | <= 60 uA | 53.3 uA | (tt only) | extracted, run B | met |
+| model_load_step | <= 20 % | - | - | - | not built (pending) |
 
-Other figures at tt. From `signoff sim signoff/ldo.toml noise --corner tt` on the same design:
-the rppd divider makes 23.8 of the 36.4 uVrms of output noise with 4.7 uF (43 % of the noise
-power, 1.0 uV of it flicker), read from ngspice's noise list by `gloam.noise_share`. From run A:
-start-up overshoot 9.9 mV (4.7 uF, no load) and settling 31 us after
-VIN settles; phase margin at 0.5 mA, 4.7 uF 69.5 deg with the crossover at 27 kHz (FB break);
-trim code chosen 14 to 17 over the 60 samples of the three corners. The full per-point figures are in the run's
-`build/signoff/ldo/spec/values.csv` (not committed).
+Design targets of this stage (not locked rows), from run B unless named:
 
-CI (`.ci/run`: the Python tests, then the whole sign-off run) took 3 min 13 s on this machine's
-8 cores, in a fresh clone with an empty HOME, on the design of run A: 42 tests passed, SIGNOFF OPEN
-(only the model row open, as pending lists).
+| Target | Figure | Met |
+|---|---|---|
+| phase margin >= 55 deg at every corner | 55.2 deg worst (ff_hot, 0 mA, 22 uF) | yes |
+| phase margin >= 55 deg at every crossing | 53.3 deg worst (ff, 85 C, 1.6 V, 0 mA, 22 uF; signoff/crossings.toml) | no |
+| phase margin >= 55 deg over 20 mismatch samples, 0 mA, 1.8 and 3.3 V | 52.5 deg worst (tt, 1.8 V, 4.7 uF; signoff/mismatch.toml) | no |
+| gain margin >= 10 dB | 15.4 dB worst at the corners, 12.6 dB at the crossings (`make crossings` on fa13410) | yes |
+| no-load current <= 54 uA at tt | 53.3 uA | yes |
+| no-load current <= 60 uA in every mismatch sample, 1.8 and 3.3 V | 51.3 to 58.4 uA | yes |
+| power-up error <= 9.6 mV | 4.58 mV worst at the corners, 6.53 mV at the crossings | yes |
+
+The crossings (doc/crossings.rst) all meet the rows. The drawn leaves' own rows, run B: amplifier
+gain 87.3 dB worst (>= 60), driver clamp threshold 2.90 to 2.95 x I1 (2.5 to 3.5), Rzc 1.16 to
+1.38 Mohm (1.14 to 1.40), sense ratio 2.000 (1.98 to 2.02), Cf/Cc 3.0004 (2.97 to 3.03). Areas:
+ldo_caps 2.46 x 10^5 um2, ldo_ea 19,900 um2, ldo_drv 3,600 um2, ldo_buf 3,330 um2, ldo_sense 550 um2.
+Two planted faults are caught in run B: the pass device's length slip (power-up row) and a cut gate
+strap in the sense mirror (LVS). The full per-point figures are in each run's
+`build/signoff/CONFIG/spec/values.csv` (not committed).
 
 ## Commands
 
-    make sim        # the main job: power-up at the typical corner, prints VOUT and the start-up figures
-    make check      # what CI runs: the Python tests, then `signoff run signoff/ldo.toml` whole
+    make sim        # the main job: power-up at the typical corner
+    make check      # what CI runs: tests, layout, rule script, every signoff configuration
+    make layout     # the drawn leaves to build/gds/CELL.gds (never committed)
+    make crossings  # outside CI: loop, start-up and block benches at the range crossings
+    make plan       # the floorplan and doc/core.png
 
 While designing: `make bench B=stability C=ss_cold` runs one bench at one corner (through
 `signoff sim`), `make block D=bench/blocks/ea_ol.sp C=tt` one block bench.
 
-The project needs **signoff**, its sign-off command (`signoff help`), and ngspice 45 with the IHP
-SG13G2 kit under `$PDK_ROOT`. Only a last line of **SIGNOFF PASS** from `signoff run` is signed
-off; SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
+The project needs **signoff**, its sign-off command (`signoff help`), ngspice 45, Magic, netgen,
+KLayout with the IHP SG13G2 kit under `$PDK_ROOT`, and gdstk and matplotlib from the package
+registry (`.ci/run` installs them). Only a last line of **SIGNOFF PASS** from `signoff run` is
+signed off; SIGNOFF OPEN means that everything that failed is on the pending list, which is not a
+sign-off.
 
 ## Layout of the repository
 
 - `circuit/`: one subcircuit a file (ldo_ea, ldo_drv, ldo_sense, ldo_pass, ldo_buf, ldo_caps,
   ldo_div); `ldo_top.sp` wires them (not a listed cell), `wireload.sp` holds the estimated wire
-  loads; `gen_div.py` generates the divider's segment lengths in `ldo_div.sp`.
+  loads; `gen_div.py` writes `ldo_div.sp`, `gen_caps.py` writes `ldo_caps.sp`.
 - `bench/`: the regulator's benches (plain ngspice decks, `fixture.sp` around the macro);
   `bench/blocks/`: block benches used while designing, run by `bench/blocks/run`.
 - `gloam/`: the trim procedure (`trim.py`), the trim bench (`trim_bench.py`) with its ngspice
   runner (`spice.py`), and the measurements the benches' scripts make (`loopgain.py`,
   `measure.py`, `noise_share.py`, reading ngspice's tables through `wrdata.py`); `tests/`: their tests.
+- `layout/`: `core.py` writes the drawn leaves (one module a block), `kit.py` makes the kit's PCells,
+  `rules.py` measures LU.b and the wide-metal spacing on every written GDS, `plan.py` the floorplan.
 - `signoff/`: `ldo.toml` (the configuration), `ldo.limits.toml` (the specification's locked rows),
-  `pending` (what is unmet or unbuilt).
-- `doc/`: `design_review.rst` (the plan's review findings and what covers each), `failures.rst`.
+  one kind-analog configuration a drawn leaf, `crossings.toml`, `mismatch.toml`, and `pending`.
+- `tests/faults/`: the planted faults, each a patch.
+- `doc/`: `design_review.rst` (the review findings and what covers each), `failures.rst`,
+  `crossings.rst`, `core.png` (written by `layout/plan.py`).
