@@ -4,9 +4,10 @@ B ?= startup
 C ?= tt
 AT ?=
 CELLS ?=
+F ?=
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: sim check test layout rules signoff bench block crossings plan clean
+.PHONY: sim check test layout rules signoff bench block crossings plan datasheet clean
 
 # the main job: power-up at the typical corner
 sim: layout
@@ -43,6 +44,10 @@ crossings: layout
 
 plan: layout
 	python3 layout/plan.py --png doc/core.png
+
+# the datasheet's curves to doc/figures/NAME.png, all or F="psr noise"
+datasheet: layout
+	python3 doc/figures.py $(F)
 
 clean:
 	rm -rf build

@@ -18,5 +18,8 @@ let vn_uvrms = onoise_total*1e6
 echo "vn_uvrms = $&vn_uvrms"
 * per-device sources for gloam.noise_share
 print all > noise_contrib.txt
+* the output density for the datasheet
+setplot noise1
+wrdata noise.txt onoise_spectrum
 .endc
 .end

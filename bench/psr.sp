@@ -19,5 +19,7 @@ let psr_1k_db = -g1k
 let psr_100k_db = -g100k
 echo "psr_1k_db = $&psr_1k_db"
 echo "psr_100k_db = $&psr_100k_db"
+* the spectrum for the datasheet
+wrdata psr.txt v(vout)
 .endc
 .end

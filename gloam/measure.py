@@ -9,6 +9,8 @@ figures that the specification judges:
 - loadstep: the largest excursion of VOUT from the settled value at the load that each step leaves
   (dv_mv): up-steps are measured from VOUT just before the first up-step, releases from VOUT just
   before the first release.
+- linestep: the largest excursion of VOUT on the rising and on the falling VIN edge, each referred to
+  VOUT just before its edge (line_up_mv, line_down_mv), and the larger of the two (linestep_dv_mv).
 """
 
 import argparse
@@ -80,6 +82,17 @@ def loadstep(t, vout, ups, downs, pre=1e-6):
     return worst, detail
 
 
+def linestep(t, vout, t_up, t_down, pre=1e-6):
+    """Largest excursions of VOUT, in mV, after the rising VIN edge at t_up and the falling one at t_down.
+
+    Each is referred to VOUT `pre` before its own edge, since the settled VOUT moves a little with VIN.
+    """
+    if not t_up < t_down:
+        raise MeasureError("the rising VIN edge must come before the falling one")
+    _, detail = loadstep(t, vout, [t_up], [t_down], pre)
+    return detail[0][2], detail[1][2]
+
+
 def _times(text):
     out = []
     for item in text.split(","):
@@ -104,6 +117,10 @@ def main(argv):
     ls.add_argument("file")
     ls.add_argument("--up", required=True, help="up-step times, e.g. 2m,3.101m")
     ls.add_argument("--down", required=True, help="release times, e.g. 3m,3.601m")
+    li = sub.add_parser("linestep")
+    li.add_argument("file")
+    li.add_argument("--up", required=True, help="start of the rising VIN edge, e.g. 600u")
+    li.add_argument("--down", required=True, help="start of the falling VIN edge, e.g. 900u")
     a = p.parse_args(argv)
     path = in_run_folder(a.file)
     try:
@@ -112,6 +129,12 @@ def main(argv):
             r = startup(t, vout, _times(a.settled)[0], _times(a.read)[0])
             for k in ("vout_err_mv", "overshoot_mv", "t_settle_us"):
                 print(f"{k} = {r[k]:.4f}")
+        elif a.what == "linestep":
+            t, (vout, _vin) = read_wave(path, 2)
+            up, down = linestep(t, vout, _times(a.up)[0], _times(a.down)[0])
+            print(f"line_up_mv = {up:.4f}")
+            print(f"line_down_mv = {down:.4f}")
+            print(f"linestep_dv_mv = {max(up, down):.4f}")
         else:
             t, (vout,) = read_wave(path, 1)
             worst, detail = loadstep(t, vout, _times(a.up), _times(a.down))

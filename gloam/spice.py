@@ -12,8 +12,8 @@ class SpiceError(RuntimeError):
     """ngspice failed, reported an error, or printed no figure that was asked for."""
 
 
-def write_spiceinit(folder):
-    """The kit's compiled device models for ngspice runs in `folder` (one thread)."""
+def write_spiceinit(folder, extra=()):
+    """The kit's compiled device models, and any `extra` ones, for ngspice runs in `folder`."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise SpiceError("PDK_ROOT is not set")
@@ -25,13 +25,15 @@ def write_spiceinit(folder):
         f.write("* written by gloam.spice: the kit's compiled device models\n")
         for name in OSDI_MODELS:
             f.write(f"osdi '{osdi}/{name}'\n")
+        for path in extra:
+            f.write(f"osdi '{path}'\n")
         f.write("set num_threads=1\n")
 
 
-def run(deck_text, folder, name, timeout=900):
+def run(deck_text, folder, name, timeout=900, osdi=None):
     """Write `name`.sp in `folder`, run ngspice in batch, return {figure: text value} printed."""
     os.makedirs(folder, exist_ok=True)
-    write_spiceinit(folder)
+    write_spiceinit(folder, [osdi] if osdi else [])
     deck = os.path.join(folder, name + ".sp")
     log = os.path.join(folder, name + ".log")
     with open(deck, "w") as f:

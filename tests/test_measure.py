@@ -72,3 +72,48 @@ def test_garbled_missing_and_short_files_fail(tmp_path, capsys):
     short.write_text("0 1.2 0 1.8\n1e-3 1.2 1e-3 1.8\n")
     assert measure.main(["startup", str(short), "--settled", "110u", "--read", "2m"]) == 1
     capsys.readouterr()
+
+
+
+def line_wave(up, down):
+    """VOUT settled at 1.2000 V on 1.6 V and 1.2010 V on 3.3 V, with given bumps 5 and 10 us after each edge."""
+    t = np.linspace(0, 1.2e-3, 12001)
+    vout = np.where((t >= 630e-6) & (t < 920e-6), 1.2010, 1.2000)
+    vin = np.where((t >= 610e-6) & (t < 910e-6), 3.3, 1.6)
+    for t0, sizes in ((600e-6, up), (900e-6, down)):
+        for k, size in enumerate(sizes):
+            start = t0 + 5e-6 * (k + 1)
+            vout = vout + size * ((t >= start) & (t < start + 1e-6))
+    return t, vout, vin
+
+
+# the larger bump counts whatever its sign, and the falling edge is referred to 1.2010 V, not 1.2000 V
+@pytest.mark.parametrize("up, down, expect", [
+    ((0.015, -0.005), (-0.012, 0.003), (15.0, 12.0)),
+    ((-0.004, 0.008), (0.002, -0.019), (8.0, 19.0)),
+])
+def test_linestep_known_answers_in_both_orders(tmp_path, capsys, up, down, expect):
+    t, vout, vin = line_wave(up, down)
+    assert measure.linestep(t, vout, 600e-6, 900e-6) == pytest.approx(expect, abs=1e-6)
+
+    wave = tmp_path / "linestep.txt"
+    np.savetxt(wave, np.column_stack([t, vout, t, vin]))
+    assert measure.main(["linestep", str(wave), "--up", "600u", "--down", "900u"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["line_up_mv"]) == pytest.approx(expect[0], abs=1e-3)
+    assert float(printed["line_down_mv"]) == pytest.approx(expect[1], abs=1e-3)
+    assert float(printed["linestep_dv_mv"]) == pytest.approx(max(expect), abs=1e-3)
+
+
+def test_linestep_bad_files_and_times_fail(tmp_path, capsys):
+    args = ["--up", "600u", "--down", "900u"]
+    assert measure.main(["linestep", str(tmp_path / "none.txt"), *args]) == 1
+    bad = tmp_path / "w.txt"
+    bad.write_text("0 1.2 0 1.6\n1e-6 1.2 1e-6\n")
+    assert measure.main(["linestep", str(bad), *args]) == 1
+    t, vout, vin = line_wave((0.01,), (-0.01,))
+    np.savetxt(bad, np.column_stack([t, vout, t, vin])[t < 800e-6])
+    assert measure.main(["linestep", str(bad), *args]) == 1
+    np.savetxt(bad, np.column_stack([t, vout, t, vin]))
+    assert measure.main(["linestep", str(bad), "--up", "900u", "--down", "600u"]) == 1
+    capsys.readouterr()

@@ -1,0 +1,26 @@
+* model block run: divider at code 16, ratio, resistance and noise at fb
+.include @HEADER@
+.include @NETLIST@
+VIN vin 0 @VDD@
+VOUT vout 0 DC 1.2 AC 1
+VT4 t4 0 @VDD@
+VT0 t0 0 0
+VT1 t1 0 0
+VT2 t2 0 0
+VT3 t3 0 0
+XD vin 0 vout fb t0 t1 t2 t3 t4 ldo_div
+IFB 0 fb DC 0
+.control
+set num_threads=1
+op
+echo "fb_v = $&v(fb)"
+echo "div_current = $&i(vout)"
+alter ifb dc=1u
+op
+echo "fb_inj_v = $&v(fb)"
+alter ifb dc=0
+noise v(fb) vout dec 10 10 100k
+setplot previous
+wrdata div_noise.txt onoise_spectrum
+.endc
+.end
