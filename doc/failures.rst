@@ -200,3 +200,42 @@ Layout
 32. **CXF shorted to V1 in ldo_caps** (LVS): with Cc four columns wide it filled the array's west
     side, and the CXF strap landed on a Cc unit. Fix: Cc six columns wide, one compact group in the
     south-west.
+
+Behavioural model
+-----------------
+
+Figures in this section are from the model bench (``signoff sim signoff/ldo.toml model``) at tt
+with 4.7 uF on the extracted leaves, model against transistors, unless a line says otherwise.
+
+33. **Model operating point at VOUT = 24 V**: the stability and PSR decks on the model converged to
+    VOUT = 24.09 V with VIN at 1.8 V. Cause: the pass current's channel-length factor
+    (1 + lambda VSD) crosses zero at VSD = -22 V, which made a second, false solution. Fix: the
+    factor takes a softplus of VSD, so it never falls below 1; the operating point is 1.20124 V
+    against the transistors' 1.20126 V.
+34. **Model load regulation 3.4 mV worse than the transistors'**: VOUT at 50 mA was 1.1978 V
+    against 1.2012 V, and the release excursions read 16.45 against 14.17 mV (16 % error). Cause:
+    the low V1 clamp was fitted as a straight line with a 20 mV softplus knee, which leaked 56 nA
+    into V1 at 0.76 V, where the loop sits at 50 mA. The transistors' clamp is a switch: zero at
+    0.595 V, 13 uA at 0.590 V. Fix: the clamp is a logistic step of the follower's current at the
+    fitted knee (2 mV wide) plus its slope below; the release steps then read 14.05 against 14.17 mV.
+35. **M6's EKV fit collapsed to a square law**: the fit returned vn = 6 uV and a specific current
+    of 1e-14 A, which fits the data as well but gives the model a knee 10 uV wide. Fix: vn is held
+    between 20 and 300 mV in every EKV fit.
+36. **Model margin 24 deg above the transistors'** (79.0 against 56.5 deg at 0 mA). Cause: the
+    model could be broken only at FB, while the transistors' worst margin is at the V1 break (the
+    inner loop through Cc and the buffer). Fix: the model brings V1 out as a pair, amplifier side and
+    driver side, as ldo_core does; at the V1 break it reads 54.7 against 56.5 deg.
+37. **Model PSR 40 dB too good at low frequency** (-120 against -81 dB at 10 Hz). Cause: the
+    amplifier's output conductance was tied to ground, while the block run shows it is to VIN
+    (2.43 of 2.53 nS). Fix: a VIN-controlled current into V1 with its conductance and rate terms
+    from the amplifier's supply run, and M7B's output conductance from the driver's run; 10 Hz then
+    reads -80.8 dB.
+38. **Model PSR at 100 kHz 38 dB too good** (65.6 against 27.7 dB). With V1 held by 1 uF, model
+    and transistors agreed within 1 dB from 10 Hz to 100 kHz, so the missing path entered inside
+    the loop. Cause: the divider's trim inverters, on VIN, drive the mux gates, whose channel
+    capacitance couples VIN onto FB (0.022 V/V at 100 kHz through the divider's 72 kohm, an
+    equivalent 0.50 pF); the amplifier then carries it to V1 with its full gain. The divider's block
+    run held VIN at DC. Fix: the divider's block run drives VIN with the trim pins following it,
+    and the model carries that current onto FB; the model then reads 26.7 against 27.7 dB at
+    100 kHz and 67.8 against 73.3 dB at 1 kHz (``make`` dev run at tt, 4.7 uF, before the corner
+    runs).

@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gloam import loopgain, measure, trim  # noqa: E402
+from gloam import loopgain, measure, model_bench, records, spice, trim  # noqa: E402
 from gloam.wrdata import read_table  # noqa: E402
 
 CONFIG = "signoff/ldo.toml"
@@ -29,6 +29,9 @@ DPI = 100
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.I)
 LOADS = {0.0: "0 mA", 5e-4: "0.5 mA", 1e-3: "1 mA", 0.01: "10 mA", 0.05: "50 mA"}
+MODEL_RUN = f"signoff sim {CONFIG} model"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COUTS = (4.7e-6, 22e-6)
 
 
 class FigureError(RuntimeError):
@@ -103,6 +106,16 @@ class Run:
         return f"{' '.join(self.command)}\ncorner {self.corner}, {SOURCE}"
 
 
+class Source:
+    """The runs that a figure comes from, one caption line each."""
+
+    def __init__(self, *lines):
+        self.lines = lines
+
+    def caption(self):
+        return "\n".join(self.lines)
+
+
 def load_name(amps):
     return LOADS.get(amps, f"{amps * 1e3:g} mA")
 
@@ -127,8 +140,10 @@ def figures_of(folder, log):
 
 def save(fig, name, run, title):
     fig.suptitle(title, fontsize=10)
-    fig.text(0.01, 0.005, run.caption(), fontsize=6, color="0.35", va="bottom")
-    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    caption = run.caption()
+    fig.text(0.01, 0.005, caption, fontsize=6, color="0.35", va="bottom")
+    bottom = max(0.05, 0.12 * (caption.count("\n") + 1) / fig.get_figheight() + 0.01)
+    fig.tight_layout(rect=(0, bottom, 1, 1))
     OUT.mkdir(parents=True, exist_ok=True)
     path = OUT / f"{name}.png"
     fig.savefig(path, dpi=DPI)
@@ -284,6 +299,199 @@ def untrimmed_spread():
     return save(fig, "untrimmed_spread", run, title)
 
 
+def model_runs(corners=("tt",)):
+    """The kept model runs at `corners`, both capacitors, refreshed from any finished run."""
+    records.keep()
+    return {(corner, cout): records.ModelRun(corner, cout) for corner in corners for cout in COUTS}
+
+
+def record_folder(kind, name):
+    return str(Path(records.RECORDS) / kind / name)
+
+
+def model_line(corners):
+    fits = ", ".join(corners)
+    return (f"behavioural model: gloam.records on the cards fitted by {MODEL_RUN}, "
+            f"each corner's own fit ({fits})")
+
+
+def loadstep_model():
+    runs = model_runs()
+    fig, axes = plt.subplots(2, 2, figsize=(7.2, 5.8), sharex=True)
+    errors = []
+    for row, cout in zip(axes, COUTS):
+        run = runs["tt", cout]
+        for axis, (when, kind, k) in zip(row, ((2e-3, "up-step", 0), (3e-3, "release", 1))):
+            for side, style, color in (("transistors", "-", "0.2"), ("model", "--", "C3")):
+                t, vout = run.loadstep(side)
+                shown = (t >= when - 5e-6) & (t <= when + 60e-6)
+                label = f"{side}: {run.steps(side)[k]:.2f} mV"
+                axis.plot((t[shown] - when) * 1e6, (vout[shown] - measure.VNOM) * 1e3, style,
+                          color=color, lw=1, label=label)
+            axis.set_title(f"{cap_name(cout)}, {kind} at {when * 1e3:g} ms", fontsize=8)
+            axis.grid(True, lw=0.3)
+            axis.legend(fontsize=7)
+        row[0].set_ylabel("VOUT - 1.200 V (mV)")
+        model, transistors = run.steps("model"), run.steps("transistors")
+        errors.append(f"{cap_name(cout)}: loadstep_err_pct {run.figures['loadstep_err_pct']:.1f} % over four steps, "
+                      f"the second pair at 3.101 and 3.601 ms {model[2]:.2f} and {model[3]:.2f} mV on the model, "
+                      f"{transistors[2]:.2f} and {transistors[3]:.2f} mV on the transistors")
+    for axis in axes[1]:
+        axis.set_xlabel("time after the step (us)")
+    source = Source(f"{MODEL_RUN}, corner tt",
+                    f"dashed: model (tt fit), solid: transistors, {SOURCE}",
+                    *errors)
+    return save(fig, "loadstep_model", source, "Load step 0.5 to 50 mA and back, 1 us edges, model over transistors")
+
+
+def model_psr():
+    runs = model_runs(CORNERS)
+    fig, axis = plt.subplots(figsize=(6.8, 4.8))
+    for color, corner in zip(("C0", "C2", "C3"), CORNERS):
+        for style, cout in (("-", 4.7e-6), ("--", 22e-6)):
+            run = runs[corner, cout]
+            freq, psr_db, _ = records.psr(run, record_folder("psr", records.run_name(corner, cout)))
+            at = np.interp(np.log10([1e3, 1e5]), np.log10(freq), psr_db)
+            axis.semilogx(freq, psr_db, style, color=color, lw=1,
+                          label=f"model {corner}, {cap_name(cout)}: {at[0]:.1f} / {at[1]:.1f} dB")
+    lines = [model_line(CORNERS) + ", ss_cold fitted at 1.6 V and ff_hot at 3.3 V, run here at 1.8 V"]
+    shown = False
+    for style, cout in (("-", 4.7e-6), ("--", 22e-6)):
+        kept = records.psr_transistors(records.run_name("tt", cout))
+        if kept is not None:
+            freq, psr_db = kept
+            at = np.interp(np.log10([1e3, 1e5]), np.log10(freq), psr_db)
+            axis.semilogx(freq, psr_db, style, color="0.2", lw=1.4,
+                          label=f"transistors tt, {cap_name(cout)}: {at[0]:.1f} / {at[1]:.1f} dB")
+            shown = True
+        figures = runs["tt", cout].figures
+        axis.plot([1e3, 1e5], [figures.get("psr_1k_db_transistors", np.nan),
+                               figures.get("psr_100k_db_transistors", np.nan)],
+                  "o", mfc="none", color="0.2", ms=5)
+    if shown:
+        lines.append(f"black: transistors, {SOURCE}, signoff sim {CONFIG} psr, corner tt")
+    lines.append(f"circles: transistors, {SOURCE}, at 1 and 100 kHz as {MODEL_RUN} printed them at tt")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("PSR (dB)")
+    axis.grid(True, which="both", lw=0.3)
+    axis.legend(fontsize=6.5, title="at 1 kHz / 100 kHz", title_fontsize=7)
+    return save(fig, "model_psr", Source(*lines), "Supply rejection at 50 mA, VIN = 1.8 V, behavioural model")
+
+
+def model_noise():
+    runs = model_runs()
+    fig, axis = plt.subplots(figsize=SIZE)
+    for style, cout in (("-", 4.7e-6), ("--", 22e-6)):
+        run = runs["tt", cout]
+        freq, density = records.noise(run, record_folder("noise", records.run_name("tt", cout)))
+        audio = records.rms(freq, density, 10, 1e5) * 1e6
+        wide = records.rms(freq, density, 10, 1e7) * 1e6
+        transistors = run.figures.get("vn_uvrms_transistors", np.nan)
+        axis.loglog(freq, density * 1e9, style, color="C0", lw=1,
+                    label=f"{cap_name(cout)}: {audio:.1f} uVrms to 100 kHz ({transistors:.1f} on the "
+                          f"transistors), {wide:.1f} uVrms to 10 MHz")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (nV/sqrt(Hz))")
+    axis.grid(True, which="both", lw=0.3)
+    axis.legend(fontsize=7)
+    source = Source(model_line(("tt",)),
+                    f"in parentheses: transistors, {SOURCE}, 10 Hz to 100 kHz as {MODEL_RUN} printed it at tt")
+    return save(fig, "model_noise", source, "Output noise density at 10 mA, VIN = 1.8 V, behavioural model")
+
+
+def slope_mv_per_v(vin, vout, low, high):
+    """Least-squares slope of VOUT against VIN between `low` and `high`, in mV/V."""
+    keep = (vin >= low) & (vin <= high)
+    if np.count_nonzero(keep) < 2:
+        raise FigureError(f"fewer than two points between {low:g} and {high:g} V")
+    return float(np.polyfit(vin[keep], vout[keep], 1)[0]) * 1e3
+
+
+def regulated_up_to(vin, vout, start=1.6, band=5e-3):
+    """Highest VIN up to which VOUT stays within `band` of its value at `start`."""
+    order = np.argsort(vin)
+    vin, vout = vin[order], vout[order]
+    if not vin[0] <= start <= vin[-1]:
+        raise FigureError(f"the sweep ({vin[0]:g} to {vin[-1]:g} V) does not hold {start:g} V")
+    ref = np.interp(start, vin, vout)
+    outside = (vin > start) & (np.abs(vout - ref) > band)
+    if not np.any(outside):
+        return float(vin[-1])
+    return float(vin[np.argmax(outside) - 1])
+
+
+def model_line_regulation():
+    runs = model_runs(CORNERS)
+    fig, axes = plt.subplots(2, 3, figsize=(9.0, 6.0), sharex=True, sharey="row", height_ratios=(1, 1))
+    for column, corner in zip(axes.T, CORNERS):
+        curves = records.line(runs[corner, 4.7e-6], record_folder("line", corner))
+        for color, load in zip(("C0", "C1", "C3"), records.LINE_LOADS):
+            vin, vout = curves[load]
+            top = regulated_up_to(vin, vout)
+            slope = slope_mv_per_v(vin, vout, 1.6, top)
+            label = f"{load} mA: {slope:+.2f} mV/V, 1.6 to {top:.2f} V"
+            if top < vin.max() - 0.05:
+                label += f", {(vout[np.argmax(vin)] - measure.VNOM) * 1e3:+.0f} mV at {vin.max():.1f} V"
+            for axis in column:
+                axis.plot(vin, (vout - measure.VNOM) * 1e3, color=color, lw=1, label=label)
+        column[0].set_title(f"{corner} fit", fontsize=8)
+        column[0].legend(fontsize=6)
+        column[1].set_xlabel("VIN at the macro's pin (V)")
+        for axis in column:
+            axis.grid(True, lw=0.3)
+    middle = (curves[50][1][np.argmin(np.abs(curves[50][0] - 1.8))] - measure.VNOM) * 1e3
+    axes[1, 0].set_ylim(middle - 1.5, middle + 1.5)
+    axes[0, 0].set_ylabel("VOUT - 1.200 V (mV)")
+    axes[1, 0].set_ylabel("the same, zoomed (mV)")
+    source = Source(model_line(CORNERS), "each fit holds its supply terms linear about the corner's own VIN "
+                                         "(tt 1.8 V, ss_cold 1.6 V, ff_hot 3.3 V) and is run here from 1.4 to 3.3 V")
+    return save(fig, "model_line_regulation", source, "Line regulation, 4.7 uF, behavioural model")
+
+
+def model_load_regulation():
+    runs = model_runs()
+    curves = records.load(runs["tt", 4.7e-6], record_folder("load", "tt"))
+    fig, (whole, zoom) = plt.subplots(1, 2, figsize=(8.0, 4.2))
+    for color, vin in zip(("C0", "C1", "C3"), records.LOAD_SUPPLIES):
+        load, vout = curves[vin]
+        change = (vout[-1] - vout[0]) * 1e3
+        above = (vout[-1] - np.interp(1e-3, load, vout)) * 1e3
+        label = f"VIN = {vin:g} V: {change:+.2f} mV over 0 to 50 mA, {above:+.3f} mV over 1 to 50 mA"
+        for axis in (whole, zoom):
+            axis.plot(load * 1e3, (vout - measure.VNOM) * 1e3, color=color, lw=1, label=label)
+    zoom.set_xlim(1, 50)
+    middle = (np.interp(0.025, *curves[1.8]) - measure.VNOM) * 1e3
+    zoom.set_ylim(middle - 0.5, middle + 0.5)
+    zoom.set_title("1 to 50 mA, zoomed", fontsize=8)
+    whole.legend(fontsize=6.5)
+    whole.set_ylabel("VOUT - 1.200 V (mV)")
+    for axis in (whole, zoom):
+        axis.set_xlabel("load current (mA)")
+        axis.grid(True, lw=0.3)
+    source = Source(model_line(("tt",)), "the tt fit holds its supply terms linear about 1.8 V")
+    return save(fig, "model_load_regulation", source, "Load regulation, 4.7 uF, behavioural model")
+
+
+def model_temperature():
+    runs = model_runs()
+    temps, vout_0, vout_50 = records.temperature(runs["tt", 4.7e-6], record_folder("temperature", "tt"))
+    fig, axis = plt.subplots(figsize=SIZE)
+    for color, load, vout in (("C0", "0 mA", vout_0), ("C3", "50 mA", vout_50)):
+        drift = (float(np.max(vout)) - float(np.min(vout))) * 1e3
+        axis.plot(temps, (vout - measure.VNOM) * 1e3, "o-", color=color, lw=1, ms=4,
+                  label=f"{load}: {drift:.2f} mV peak to peak")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("VOUT - 1.200 V (mV)")
+    axis.grid(True, lw=0.3)
+    axis.legend(fontsize=8)
+    temps_text = ", ".join(f"{t:g}" for t in temps)
+    source = Source(f"behavioural model: gloam.records fits a tt card at each of {temps_text} C "
+                    f"on the netlist of {MODEL_RUN}, corner tt",
+                    "the fit's block runs are on transistors, extracted leaves, and each point is the "
+                    "model's operating point")
+    return save(fig, "model_temperature", source, "VOUT against temperature, VIN = 1.8 V, tt process, behavioural model")
+
+
 # figure name to the function that runs its benches and draws doc/figures/NAME.png
 FIGURES = {
     "loop_gain": loop_gain,
@@ -294,6 +502,12 @@ FIGURES = {
     "vin_sweep": vin_sweep,
     "trim_codes": trim_codes,
     "untrimmed_spread": untrimmed_spread,
+    "loadstep_model": loadstep_model,
+    "model_psr": model_psr,
+    "model_noise": model_noise,
+    "model_line_regulation": model_line_regulation,
+    "model_load_regulation": model_load_regulation,
+    "model_temperature": model_temperature,
 }
 
 
@@ -307,7 +521,8 @@ def main(argv):
     for name in args.names or FIGURES:
         try:
             FIGURES[name]()
-        except (OSError, FigureError, ValueError) as exc:
+        except (OSError, FigureError, ValueError, records.RecordError, spice.SpiceError,
+                model_bench.BenchError) as exc:
             print(f"figures: {name}: {exc}", file=sys.stderr)
             failed.append(name)
     print("doc/core.png: the drawn core, from make plan")

@@ -85,6 +85,10 @@ def fit_blocks(folder, figures, vdd, temp):
     p["kdiv"] = number(div, "fb_v") / 1.2
     p["rdiv"] = 1.2 / abs(number(div, "div_current"))
     p["rth"] = (number(div, "fb_inj_v") - number(div, "fb_v")) / 1e-6
+    a = fit.read(path("div_supply.txt"), 3)
+    freq, v = fit.complex_columns(a, 0)
+    low = freq <= 1e4
+    p["cfbvin"] = max(float(np.median(np.imag(v[low]) / (2 * math.pi * freq[low] * p["rth"]))), 0.0)
     a = fit.read(path("div_noise.txt"), 2)
     p["dnw"], p["dnf"] = fit.fit_noise(a[:, 0], a[:, 1])
 

@@ -15,6 +15,7 @@ parameter real kdiv = 0.3333;
 parameter real rdiv = 1.2e6 from (0:inf);
 parameter real rth = 2.7e5 from (0:inf);
 parameter real cfb = 30e-15 from [0:inf);
+parameter real cfbvin = 0 from [0:inf);           // trim inverters and mux gates, vin onto fb
 parameter real dnw = 4e-15 from [0:inf);          // fb white noise, V^2/Hz
 parameter real dnf = 0 from [0:inf);              // fb flicker noise, V^2 at 1 Hz
 
@@ -135,6 +136,7 @@ analog begin
     // divider
     I(vout, vss) <+ V(vout, vss) / rdiv;
     I(fbd, vss) <+ (V(fbd, vss) - kdiv * V(vout, vss)) / rth + ddt(cfb * V(fbd, vss));
+    I(vss, fbd) <+ cfbvin * ddt(V(vin, vss));
     I(fbd, vss) <+ white_noise(dnw / (rth * rth), "divider_white");
     I(fbd, vss) <+ flicker_noise(dnf / (rth * rth), 1, "divider_flicker");
 

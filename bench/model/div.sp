@@ -1,9 +1,11 @@
 * model block run: divider at code 16, ratio, resistance and noise at fb
 .include @HEADER@
 .include @NETLIST@
-VIN vin 0 @VDD@
+VIN vin 0 DC @VDD@ AC 0
 VOUT vout 0 DC 1.2 AC 1
-VT4 t4 0 @VDD@
+* trim pins through 1 kohm, code 16, following vin as the application's do
+ET4 t4s 0 vin 0 1
+RT4 t4s t4 1k
 VT0 t0 0 0
 VT1 t1 0 0
 VT2 t2 0 0
@@ -19,6 +21,12 @@ alter ifb dc=1u
 op
 echo "fb_inj_v = $&v(fb)"
 alter ifb dc=0
+alter @vin[acmag] = 1
+alter @vout[acmag] = 0
+ac dec 10 10 10meg
+wrdata div_supply.txt v(fb)
+alter @vin[acmag] = 0
+alter @vout[acmag] = 1
 noise v(fb) vout dec 10 10 100k
 setplot previous
 wrdata div_noise.txt onoise_spectrum
