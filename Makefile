@@ -46,6 +46,8 @@ plan: layout
 	python3 layout/plan.py --png doc/core.png
 
 # the datasheet's curves to doc/figures/NAME.png, all or F="psr noise"
+# loadstep_model and model_* read the last finished `signoff sim $(CONFIG) model`, kept in
+# build/records, so that run must have been made once at every corner
 datasheet: layout
 	python3 doc/figures.py $(F)
 

@@ -15,10 +15,14 @@ tran 0.5u 2.6m 0 2u
 * vout at 1.8 V and at 1.4 V
 meas tran v18 find v(vout) at=1.5m
 meas tran v14 find v(vout) at=2.6m
+* ground current at 50 mA and 1.8 V, the fixture's 1 uA bias included
+meas tran isup18 avg i(vsup) from=1.4m to=1.5m
 * no figure when vout at 1.8 V is out of regulation, since it is then no reference
 let drop_pct = (v18 - v14)/v18*100
 if abs(v18 - 1.2) < 0.05
   echo "drop_pct = $&drop_pct"
+  let ignd_ua = (-isup18 - 0.05)*1e6
+  echo "ignd_50ma_ua = $&ignd_ua"
 else
   echo "dropout: vout at 1.8 V is $&v18 V, not regulated"
 end

@@ -354,7 +354,7 @@ def model_psr():
             at = np.interp(np.log10([1e3, 1e5]), np.log10(freq), psr_db)
             axis.semilogx(freq, psr_db, style, color=color, lw=1,
                           label=f"model {corner}, {cap_name(cout)}: {at[0]:.1f} / {at[1]:.1f} dB")
-    lines = [model_line(CORNERS) + ", ss_cold fitted at 1.6 V and ff_hot at 3.3 V, run here at 1.8 V"]
+    lines = [model_line(CORNERS), "ss_cold fitted at 1.6 V and ff_hot at 3.3 V, every corner run here at 1.8 V"]
     shown = False
     for style, cout in (("-", 4.7e-6), ("--", 22e-6)):
         kept = records.psr_transistors(records.run_name("tt", cout))
@@ -407,14 +407,17 @@ def slope_mv_per_v(vin, vout, low, high):
     return float(np.polyfit(vin[keep], vout[keep], 1)[0]) * 1e3
 
 
-def regulated_up_to(vin, vout, start=1.6, band=5e-3):
-    """Highest VIN up to which VOUT stays within `band` of its value at `start`."""
+def regulated_up_to(vin, vout, start=1.6, fit_to=2.0, band=2e-4):
+    """Highest VIN up to which VOUT stays within `band` of the line fitted from `start` to `fit_to`."""
     order = np.argsort(vin)
     vin, vout = vin[order], vout[order]
     if not vin[0] <= start <= vin[-1]:
         raise FigureError(f"the sweep ({vin[0]:g} to {vin[-1]:g} V) does not hold {start:g} V")
-    ref = np.interp(start, vin, vout)
-    outside = (vin > start) & (np.abs(vout - ref) > band)
+    fitted = (vin >= start) & (vin <= fit_to)
+    if np.count_nonzero(fitted) < 2:
+        raise FigureError(f"fewer than two points between {start:g} and {fit_to:g} V")
+    line = np.polyval(np.polyfit(vin[fitted], vout[fitted], 1), vin)
+    outside = (vin > start) & (np.abs(vout - line) > band)
     if not np.any(outside):
         return float(vin[-1])
     return float(vin[np.argmax(outside) - 1])
@@ -422,7 +425,8 @@ def regulated_up_to(vin, vout, start=1.6, band=5e-3):
 
 def model_line_regulation():
     runs = model_runs(CORNERS)
-    fig, axes = plt.subplots(2, 3, figsize=(9.0, 6.0), sharex=True, sharey="row", height_ratios=(1, 1))
+    fig, axes = plt.subplots(2, 3, figsize=(9.0, 6.0), sharex=True, sharey="row")
+    held = []
     for column, corner in zip(axes.T, CORNERS):
         curves = records.line(runs[corner, 4.7e-6], record_folder("line", corner))
         for color, load in zip(("C0", "C1", "C3"), records.LINE_LOADS):
@@ -430,6 +434,7 @@ def model_line_regulation():
             top = regulated_up_to(vin, vout)
             slope = slope_mv_per_v(vin, vout, 1.6, top)
             label = f"{load} mA: {slope:+.2f} mV/V, 1.6 to {top:.2f} V"
+            held.append(vout[vin <= top])
             if top < vin.max() - 0.05:
                 label += f", {(vout[np.argmax(vin)] - measure.VNOM) * 1e3:+.0f} mV at {vin.max():.1f} V"
             for axis in column:
@@ -439,8 +444,8 @@ def model_line_regulation():
         column[1].set_xlabel("VIN at the macro's pin (V)")
         for axis in column:
             axis.grid(True, lw=0.3)
-    middle = (curves[50][1][np.argmin(np.abs(curves[50][0] - 1.8))] - measure.VNOM) * 1e3
-    axes[1, 0].set_ylim(middle - 1.5, middle + 1.5)
+    held = (np.concatenate(held) - measure.VNOM) * 1e3
+    axes[1, 0].set_ylim(held.min() - 0.5, held.max() + 0.5)
     axes[0, 0].set_ylabel("VOUT - 1.200 V (mV)")
     axes[1, 0].set_ylabel("the same, zoomed (mV)")
     source = Source(model_line(CORNERS), "each fit holds its supply terms linear about the corner's own VIN "
@@ -448,22 +453,35 @@ def model_line_regulation():
     return save(fig, "model_line_regulation", source, "Line regulation, 4.7 uF, behavioural model")
 
 
+def regulated_from(load, vout, band=1e-4):
+    """Lightest load from which VOUT stays within `band` of its value at the heaviest load."""
+    order = np.argsort(load)
+    load, vout = load[order], vout[order]
+    outside = np.abs(vout - vout[-1]) > band
+    if not np.any(outside):
+        return float(load[0])
+    return float(load[np.flatnonzero(outside)[-1] + 1])
+
+
 def model_load_regulation():
     runs = model_runs()
     curves = records.load(runs["tt", 4.7e-6], record_folder("load", "tt"))
     fig, (whole, zoom) = plt.subplots(1, 2, figsize=(8.0, 4.2))
+    held = []
     for color, vin in zip(("C0", "C1", "C3"), records.LOAD_SUPPLIES):
         load, vout = curves[vin]
+        light = regulated_from(load, vout)
         change = (vout[-1] - vout[0]) * 1e3
-        above = (vout[-1] - np.interp(1e-3, load, vout)) * 1e3
-        label = f"VIN = {vin:g} V: {change:+.2f} mV over 0 to 50 mA, {above:+.3f} mV over 1 to 50 mA"
+        label = f"VIN = {vin:g} V: {change:+.3f} mV over 0 to 50 mA"
+        if light > load[0]:
+            label += f", {(vout[-1] - np.interp(light, load, vout)) * 1e3:+.3f} mV from {light * 1e3:g} mA"
+        held.append(vout[load >= light])
         for axis in (whole, zoom):
             axis.plot(load * 1e3, (vout - measure.VNOM) * 1e3, color=color, lw=1, label=label)
-    zoom.set_xlim(1, 50)
-    middle = (np.interp(0.025, *curves[1.8]) - measure.VNOM) * 1e3
-    zoom.set_ylim(middle - 0.5, middle + 0.5)
-    zoom.set_title("1 to 50 mA, zoomed", fontsize=8)
-    whole.legend(fontsize=6.5)
+    held = (np.concatenate(held) - measure.VNOM) * 1e3
+    zoom.set_ylim(held.min() - 0.4, held.max() + 0.1)
+    zoom.set_title("the same, zoomed", fontsize=8)
+    zoom.legend(fontsize=6.5, loc="lower right")
     whole.set_ylabel("VOUT - 1.200 V (mV)")
     for axis in (whole, zoom):
         axis.set_xlabel("load current (mA)")
@@ -474,22 +492,23 @@ def model_load_regulation():
 
 def model_temperature():
     runs = model_runs()
-    temps, vout_0, vout_50 = records.temperature(runs["tt", 4.7e-6], record_folder("temperature", "tt"))
+    temps, *vout = records.temperature(runs["tt", 4.7e-6], record_folder("temperature", "tt"))
     fig, axis = plt.subplots(figsize=SIZE)
-    for color, load, vout in (("C0", "0 mA", vout_0), ("C3", "50 mA", vout_50)):
-        drift = (float(np.max(vout)) - float(np.min(vout))) * 1e3
-        axis.plot(temps, (vout - measure.VNOM) * 1e3, "o-", color=color, lw=1, ms=4,
-                  label=f"{load}: {drift:.2f} mV peak to peak")
+    curves = (("C0", "o-", "model, 0 mA", vout[0]), ("C3", "o-", "model, 50 mA", vout[1]),
+              ("C0", "s:", "transistors, 0.5 mA", vout[2]), ("C3", "s:", "transistors, 50 mA", vout[3]))
+    for color, marker, label, values in curves:
+        drift = (float(np.max(values)) - float(np.min(values))) * 1e6
+        axis.plot(temps, (values - measure.VNOM) * 1e3, marker, color=color, lw=1, ms=4,
+                  mfc="none" if "s" in marker else color, label=f"{label}: {drift:.0f} uV peak to peak")
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("VOUT - 1.200 V (mV)")
     axis.grid(True, lw=0.3)
     axis.legend(fontsize=8)
     temps_text = ", ".join(f"{t:g}" for t in temps)
-    source = Source(f"behavioural model: gloam.records fits a tt card at each of {temps_text} C "
-                    f"on the netlist of {MODEL_RUN}, corner tt",
-                    "the fit's block runs are on transistors, extracted leaves, and each point is the "
-                    "model's operating point")
-    return save(fig, "model_temperature", source, "VOUT against temperature, VIN = 1.8 V, tt process, behavioural model")
+    source = Source(f"circles: behavioural model, a tt card fitted by gloam.records at each of {temps_text} C",
+                    f"on the netlist of {MODEL_RUN}, corner tt, then its operating point",
+                    f"squares: transistors, {SOURCE}, from each fit's operating-point block run (printed to 10 uV)")
+    return save(fig, "model_temperature", source, "VOUT against temperature, VIN = 1.8 V, tt process, model and transistors")
 
 
 # figure name to the function that runs its benches and draws doc/figures/NAME.png

@@ -202,7 +202,7 @@ def fit_blocks(folder, figures, vdd, temp):
     p["c1"] = c1_ea + wire["CV1"]
     a = fit.read(path("stage_ac_supply.txt"), 6)
     freq, y = fit.complex_columns(a, 0)
-    p["gdvin"] = max(-float(np.real(y[0])), 0.0)
+    p["kvd"] = max(-float(np.real(y[0])), 0.0) / (NDRV * p["i1d"] - p["i2d"])
     p["cdvin"] = max(-float(np.median(np.imag(y[freq <= 1e5]) / (2 * math.pi * freq[freq <= 1e5]))), 0.0)
     a = fit.read(path("stage_ac_vga.txt"), 3)
     freq, y = fit.complex_columns(a, 0)

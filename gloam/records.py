@@ -20,7 +20,7 @@ RUNS = os.path.join(ROOT, "build", "signoff", "ldo.sim.model", "spec", "model")
 PSR_RUNS = os.path.join(ROOT, "build", "signoff", "ldo.sim.psr", "spec", "psr")
 RECORDS = os.path.join(ROOT, "build", "records")
 KEPT = ("header.spice", "cells.spice", "command.log", "model/gloam_fit.sp", "model/ldo.osdi",
-        "loadstep_model.txt", "loadstep_transistors.txt", "psr.txt", "noise.txt")
+        "loadstep_model.txt", "loadstep_transistors.txt")
 PSR_KEPT = ("run.sp", "run.log", "psr.txt")
 STEPS = 4
 TEMPERATURES = (-40, 0, 27, 55, 85)
@@ -260,11 +260,15 @@ XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_top
 ILOAD VOUT 0 DC 0
 .control
 set num_threads=1
+* print, not echo, for nine digits: the drift is tens of microvolts
+set numdgt=9
 op
-echo "vout_0ma_v = $&v(vout)"
+let vout_0ma_v = v(vout)
+print vout_0ma_v
 alter iload dc=50m
 op
-echo "vout_50ma_v = $&v(vout)"
+let vout_50ma_v = v(vout)
+print vout_50ma_v
 .endc
 """
 
@@ -285,7 +289,10 @@ class Fitted:
 
 
 def temperature_point(run, temp, folder):
-    """Fit the model at `temp` on the run's netlist, then VOUT at 0 and 50 mA, VIN 1.8 V."""
+    """Fit the model at `temp` on the run's netlist, then VOUT at VIN 1.8 V.
+
+    Returns the model's VOUT at 0 and 50 mA, and the transistors' at 0.5 and 50 mA from the fit's
+    own operating-point block run."""
     os.makedirs(folder, exist_ok=True)
     header = os.path.join(folder, "header.spice")
     with open(run.header) as f:
@@ -296,13 +303,17 @@ def temperature_point(run, temp, folder):
     fitted = Fitted(header, model, osdi, run.cout)
     figures = spice.run(deck(f"gloam-rail model operating point at {temp:g} C", fitted, OP),
                         folder, "op", osdi=osdi)
-    return tuple(model_bench.number(figures, key) for key in ("vout_0ma_v", "vout_50ma_v"))
+    blocks = printed(os.path.join(folder, "blocks", "op.log"))
+    return tuple(model_bench.number(source, key) for source, key in (
+        (figures, "vout_0ma_v"), (figures, "vout_50ma_v"), (blocks, "vout_05"), (blocks, "vout_50")))
 
 
 def temperature(run, folder, temps=TEMPERATURES, jobs=JOBS):
-    """Temperatures and VOUT at 0 and 50 mA, one fit a temperature, `jobs` fits at a time."""
+    """Temperatures, then VOUT of the model at 0 and 50 mA and of the transistors at 0.5 and 50 mA.
+
+    One fit a temperature, `jobs` fits at a time."""
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         points = list(pool.map(lambda t: temperature_point(run, t, os.path.join(folder, f"temp{t:g}")),
                                temps))
     vout = np.array(points)
-    return np.array(temps, dtype=float), vout[:, 0], vout[:, 1]
+    return (np.array(temps, dtype=float), *vout.T)

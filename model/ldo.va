@@ -42,8 +42,8 @@ parameter real enf = 0 from [0:inf);              // input flicker noise, V^2 at
 // driver
 parameter real i1d = 8e-6 from (0:inf);
 parameter real i2d = 2e-6 from (0:inf);
-parameter real gdvin = 2e-6 from [0:inf);         // vg sink against vin, i1's and i2's output conductance
-parameter real cdvin = 0 from [0:inf);            // the same against the rate of vin
+parameter real kvd = 0.02 from [0:inf);           // i1 and i2 against vin, per volt
+parameter real cdvin = 0 from [0:inf);            // vg sink against the rate of vin
 parameter real ndrv = 10 from (0:inf);            // m7b : m7a
 parameter real i6s = 2e-6 from (0:inf);           // m6 as ekv: i6s ekv((v1 - v6t) / v6n)
 parameter real v6t = 0.5;
@@ -128,7 +128,7 @@ analog function real room;
     end
 endfunction
 
-real vt, vid, i1a, i1b, i4b, i6, i7a, excess, vsg, vsd, xf, ip, is1, is2, imir_target;
+real vt, vid, i1, i1a, i1b, i4b, i6, i7a, excess, vsg, vsd, xf, ip, is1, is2, imir_target;
 
 analog begin
     vt = $vt;
@@ -167,11 +167,12 @@ analog begin
     i6 = i6s * ekv((V(v1d, vss) - v6t) / v6n);
     I(v1d, vss) <+ ddt(c1d * V(v1d, vss));
     i7a = i1d * ekv(V(a, vss) / (n7 * vt));
-    I(a, vss) <+ i7a - softplus(i1d - i6, 0.02 * i1d) + ddt(ca * V(a, vss));
+    i1 = i1d * (1 + kvd * (V(vin, vss) - vinq));
+    I(a, vss) <+ i7a - softplus(i1 - i6, 0.02 * i1d) + ddt(ca * V(a, vss));
     I(vg, vss) <+ ndrv * i7a * room(V(vg, vss), 0.1) * (1 + lam7 * V(vg, vss));
-    I(vin, vg) <+ i2d * room(V(vin, vg), 0.05);
-    I(vg, vss) <+ (gdvin * (V(vin, vss) - vinq) + cdvin * ddt(V(vin, vss))) * room(V(vg, vss), 0.1);
-    I(vin, vss) <+ i1d;
+    I(vin, vg) <+ i2d * (1 + kvd * (V(vin, vss) - vinq)) * room(V(vin, vg), 0.05);
+    I(vg, vss) <+ cdvin * ddt(V(vin, vss)) * room(V(vg, vss), 0.1);
+    I(vin, vss) <+ i1;
 
     // v1 clamps
     excess = softplus(rdet * i6 - icl, 0.05 * icl);

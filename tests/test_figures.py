@@ -57,3 +57,23 @@ def test_loop_phase_of_one_pole(sign, start):
     assert phase[0] == pytest.approx(start - 0.573, abs=0.01)
     assert np.interp(1.0, np.log10(f), phase) == pytest.approx(start - 45.0, abs=0.01)
     assert phase[-1] == pytest.approx(start - 90 + 0.0573, abs=0.01)
+
+
+def test_line_slope_and_where_regulation_ends():
+    vin = np.linspace(1.4, 3.3, 191)
+    vout = 1.2 - 1e-4 * (vin - 1.8) + np.where(vin > 2.8, 0.05 * (vin - 2.8), 0.0)
+    top = figures.regulated_up_to(vin[::-1], vout[::-1])
+    assert top == pytest.approx(2.80, abs=1e-9)
+    assert figures.slope_mv_per_v(vin, vout, 1.6, top) == pytest.approx(-0.1, abs=1e-6)
+    assert figures.regulated_up_to(vin, 1.2 - 1e-4 * vin) == pytest.approx(3.3)
+    with pytest.raises(figures.FigureError):
+        figures.regulated_up_to(vin[vin > 1.7], vout[vin > 1.7])
+    with pytest.raises(figures.FigureError):
+        figures.slope_mv_per_v(vin, vout, 3.4, 3.5)
+
+
+def test_load_regulation_starts_where_the_no_load_rise_ends():
+    load = np.linspace(0, 0.05, 101)
+    vout = 1.2011 - 1e-4 * load + np.where(load < 1e-3, 0.05 * (1e-3 - load) / 1e-3, 0.0)
+    assert figures.regulated_from(load, vout) == pytest.approx(1e-3)
+    assert figures.regulated_from(load, 1.2 - 1e-4 * load) == 0.0
