@@ -71,4 +71,369 @@ Reference VREF                            0.400 V        10 kohm and 100 pF sour
 Bias IBIAS                                1 uA           from a PMOS source on VIN
 ========================================= ============== ====================================
 
-ELECTRICAL
+Electrical characteristics
+--------------------------
+
+VIN is the corner's supply (tt 1.8 V, 27 C; ss_cold 1.6 V, -40 C; ff_hot 3.3 V, 85 C, with the
+rppd and cap_cmim corners that go with each) unless the conditions fix it; COUT is 4.7 and 22 uF,
+trim code 16 unless the row says otherwise. Min and max are over the three corners and the listed
+conditions, typ is tt. Every figure is from ngspice on the five drawn leaves extracted (capacitance
+only) with ldo_pass and ldo_div as schematics and estimated wire loads between the blocks; signoff
+reports such runs as "schematic" because two blocks are not drawn. The runs are:
+
+- run C: ``signoff run signoff/ldo.toml`` on commit 35b8cf9, SIGNOFF PASS, 14 min 41 s;
+- run G: ``signoff sim signoff/ldo.toml dropout`` on commit 1c69db9 (ground current);
+- run L: ``signoff sim signoff/ldo.toml linestep`` on commit 1c69db9;
+- run M: ``signoff sim signoff/ldo.toml model`` on commit 1c69db9 (model against transistors).
+
+The circuits are the same in all four; only the model and the benches' printing changed between
+35b8cf9 and 1c69db9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 30 8 8 8 7 11
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run
+   * - Output error after power-up, \|VOUT - 1.200 V\|
+     - VIN ramp 0 to VIN in 100 us, read 2 ms later; 0 and 50 mA
+     - 1.08
+     - 1.25
+     - 4.58
+     - mV
+     - C
+   * - Untrimmed output, VOUT - 1.200 V
+     - code 16, 27 C, 1.8 V, 1 mA; 20 mismatch samples, 3 sigma about the mean
+     - -1.90
+     - +1.33
+     - +4.53
+     - mV
+     - C
+   * - Accuracy after trim
+     - code chosen at 27 C; VIN 1.6 to 3.3 V, 0 to 50 mA, -40 to 85 C; 20 samples a corner
+     - 0.14
+     -
+     - 1.40
+     - mV
+     - C
+   * - Trim step
+     - codes 0 to 31
+     -
+     - 2.5
+     -
+     - mV
+     - divider table
+   * - Trim range, VOUT at codes 0 and 31
+     - VREF 0.400 V, no offset; code 16 gives 1.2012 V
+     - 1.1612
+     -
+     - 1.2387
+     - V
+     - divider table
+   * - Dropout, VOUT(1.4 V) against VOUT(1.8 V)
+     - 50 mA, 4.7 uF
+     - -0.0032
+     - -0.0031
+     - -0.0028
+     - %
+     - C
+   * - Dropout voltage, VIN - VOUT where VOUT leaves regulation
+     - 50 mA, tt only
+     -
+     - 0.13
+     -
+     - V
+     - figure vin_sweep
+   * - Line regulation
+     - VIN 1.6 to 3.3 V, 0 and 50 mA, 27 C, 20 samples a corner
+     - -0.20
+     - -0.11
+     - -0.05
+     - mV/V
+     - C (trim bench)
+   * - Load regulation
+     - 0 to 50 mA, VIN 1.6 and 3.3 V, 27 C, 20 samples a corner
+     - -0.02
+     - -0.01
+     - 0.00
+     - mV
+     - C (trim bench)
+   * - Quiescent current, no load, bias included
+     - from a transient, tt
+     -
+     - 53.3
+     -
+     - uA
+     - C
+   * - Ground current at 50 mA, bias included
+     - VIN 1.8 V
+     - 193.5
+     - 202.1
+     - 211.0
+     - uA
+     - G
+   * - Current efficiency at 50 mA
+     - ILOAD / (ILOAD + ground current), VIN 1.8 V
+     - 99.58
+     - 99.60
+     - 99.61
+     - %
+     - G
+   * - PSR at 1 kHz
+     - 50 mA, VIN 1.8 V
+     - 73.0
+     - 73.3
+     - 74.8
+     - dB
+     - C
+   * - PSR at 100 kHz
+     - 50 mA, VIN 1.8 V; 4.7 uF (22 uF)
+     - 26.1 (35.7)
+     - 27.7 (37.7)
+     - 29.4 (39.8)
+     - dB
+     - C
+   * - Output noise, 10 Hz to 100 kHz, reference excluded
+     - 10 mA; 4.7 uF (22 uF)
+     - 32.1 (22.4)
+     - 34.8 (23.9)
+     - 36.1 (24.9)
+     - uVrms
+     - C
+   * - Load step, largest excursion
+     - 0.5 to 50 mA and back twice, 1 us edges; 4.7 uF (22 uF)
+     - 15.9 (11.4)
+     - 16.9 (13.5)
+     - 17.6 (15.3)
+     - mV
+     - C
+   * - Line step, largest excursion
+     - VIN 1.6 to 3.3 V and back, 10 us edges, 4.7 uF; 0 mA (50 mA)
+     - 10.9 (11.9)
+     - 12.0 (13.4)
+     - 13.3 (14.7)
+     - mV
+     - L
+   * - Start-up, settling into +/-12 mV after VIN settles
+     - 4.7 uF (22 uF), 0 and 50 mA
+     - 11 (245)
+     - 36 to 72 (479 to 493)
+     - 149 (821)
+     - us
+     - C
+   * - Start-up overshoot
+     - 4.7 uF (22 uF), 0 and 50 mA
+     - 1.2 (2.2)
+     - 2.3 to 10.0 (5.3 to 13.0)
+     - 12.4 (18.6)
+     - mV
+     - C
+   * - Phase margin, breaks at FB and V1
+     - 0, 0.1, 0.5, 1, 10 and 50 mA; 4.7 and 22 uF
+     - 55.2
+     - 56.5
+     - 100.2
+     - deg
+     - C
+   * - Gain margin
+     - same points
+     - 15.4
+     - 16.5
+     -
+     - dB
+     - C
+
+The typical phase margin is the least at tt (0 mA, 4.7 uF). The least margin at any corner is at
+ff_hot, 0 mA, 22 uF; the least gain margin is at ss_cold, 50 mA, 4.7 uF. The PSR at 100 kHz misses
+the 40 dB stretch goal with 4.7 uF. The power-up error is largest with 22 uF at no load, where the
+start-up overshoot is still bleeding away through the 16 uA bleeder at the 2 ms read.
+
+Phase and gain margin over load and capacitor (run C, degrees and dB):
+
+============ ================ ================ ================ ================ ================ ================
+COUT, corner 0 mA             0.1 mA           0.5 mA           1 mA             10 mA            50 mA
+============ ================ ================ ================ ================ ================ ================
+4.7 uF, tt   56.5 / 16.8      79.0 / 23.3      73.6 / 21.1      69.4 / 19.1      85.0 / 21.2      82.5 / 16.5
+4.7 uF, ss   58.7 / 16.0      79.8 / 23.7      68.9 / 19.2      65.4 / 17.8      86.7 / 19.2      58.7 / 15.4
+4.7 uF, ff   59.1 / 18.1      75.9 / 22.4      76.0 / 22.9      71.4 / 20.1      78.0 / 20.8      100.2 / 17.0
+22 uF, tt    61.4 / 30.6      64.6 / 28.3      67.6 / 21.1      69.3 / 19.1      83.9 / 22.9      92.0 / 25.7
+22 uF, ss    67.2 / 29.7      70.0 / 25.8      68.8 / 19.2      65.3 / 17.8      86.7 / 23.4      93.9 / 25.3
+22 uF, ff    55.2 / 31.8      60.0 / 30.4      62.9 / 22.9      65.2 / 20.1      78.0 / 20.8      88.7 / 25.6
+============ ================ ================ ================ ================ ================ ================
+
+Typical performance curves
+--------------------------
+
+Each curve is drawn by ``make datasheet`` (``doc/figures.py``) from the run that its caption names.
+The transistor curves are at tt from ``signoff sim`` on the extracted leaves; the curves marked
+model come from the behavioural model fitted by run M, because their sweeps would be too long for
+CI on transistors.
+
+.. figure:: figures/loop_gain.png
+
+   Loop gain and phase at the FB break, 0, 0.5 and 50 mA, 4.7 and 22 uF (transistors, tt).
+
+.. figure:: figures/psr.png
+
+   Supply rejection against frequency at 50 mA, VIN 1.8 V (transistors, tt).
+
+.. figure:: figures/noise.png
+
+   Output noise density at 10 mA (transistors, tt).
+
+.. figure:: figures/loadstep_model.png
+
+   Load step, the model's laid over the transistors' with 4.7 and 22 uF (run M, tt).
+
+.. figure:: figures/startup.png
+
+   Start-up on a 100 us VIN ramp at 0 and 50 mA, 4.7 uF (transistors, tt).
+
+.. figure:: figures/linestep.png
+
+   Line step, VIN 1.6 to 3.3 V and back in 10 us at 0 and 50 mA, 4.7 uF (transistors, tt).
+
+.. figure:: figures/vin_sweep.png
+
+   VOUT against VIN through dropout at 50 mA (transistors, tt).
+
+.. figure:: figures/trim_codes.png
+
+   VOUT against trim code at 27 C, 1.8 V, 1 mA (transistors, tt).
+
+.. figure:: figures/untrimmed_spread.png
+
+   Untrimmed output over the 20 mismatch samples at code 16 (transistors, tt).
+
+.. figure:: figures/model_psr.png
+
+   Supply rejection from 10 Hz to 10 MHz at every corner (model, run M), with the transistors' at tt.
+
+.. figure:: figures/model_noise.png
+
+   Output noise density from 10 Hz to 10 MHz at 10 mA (model, run M, tt fit).
+
+.. figure:: figures/model_line_regulation.png
+
+   VOUT against VIN from 1.4 to 3.3 V at 0, 10 and 50 mA (model, run M, each corner's fit).
+
+.. figure:: figures/model_load_regulation.png
+
+   VOUT against load from 0 to 50 mA at VIN 1.6, 1.8 and 3.3 V (model, run M, tt fit).
+
+.. figure:: figures/model_temperature.png
+
+   VOUT against temperature at 0 and 50 mA, VIN 1.8 V (model fitted at each of five temperatures
+   on the tt process).
+
+.. figure:: core.png
+
+   The drawn core in plan view (``make plan``); ldo_pass and ldo_div are placed as outlines.
+
+Functional description
+----------------------
+
+Regulation
+~~~~~~~~~~
+
+The divider ldo_div taps VOUT through a 32-tap rppd string (about 300 kohm, 4 uA at 1.2 V). The
+error amplifier holds the selected tap at VREF, so VOUT = VREF / r(code) with r(16) = 1/3. The
+amplifier is a PMOS-input folded cascode with a low-voltage cascode mirror; its 400 um wide input
+pair runs in weak inversion so that it works down to VIN = 1.4 V at ss and -40 C. Its DC gain is
+above 87 dB at every corner.
+
+Compensation
+~~~~~~~~~~~~
+
+The pass device's gate is the low-impedance node of the driver (the diode Ms1), so its pole moves
+with the load and stays above the crossover. Cc (48 MIM units, about 45 pF) from the buffer's
+output to V1 splits that pole from V1, and Rzc (1.27 Mohm, bypassed by Cs) adds the zero that
+restores the margin at light load. Cf (144 units, 3 Cc, about 137 pF) with Rzf (45 kohm) returns
+VOUT to the cascode node CFN, which gives the fast path that holds the load step small without an
+ESR zero. The stability bench breaks the loop at FB and at V1 and reports the worse of the two.
+
+Clamps and pull-down
+~~~~~~~~~~~~~~~~~~~~
+
+A low clamp keeps V1 above about 0.59 V (tt), where M6 still controls the driver, so that V1
+recovers at once after an up-step. A high clamp acts once M6 would carry 3 I1, set by ratios of
+matched devices. A second copy of the high-clamp detector drives the pull-down MPD, which drains
+VOUT's overshoot after a release and during start-up. The 16 uA bleeder sets the pass device's
+least current, and with it the zero-load output pole.
+
+Trim
+~~~~
+
+TRIM4..TRIM0 select one tap of the divider. Code 16 (10000b) is untrimmed, and each code moves
+VOUT by about 2.5 mV, higher codes giving a higher VOUT. The pins are static CMOS inputs referred
+to VIN and VSS, buffered by five inverters on VIN inside ldo_div.
+
+Trim at test
+------------
+
+The trim procedure (``gloam/trim.py``) reads VOUT at code 16 at 27 C, VIN 1.8 V and 1 mA, infers
+the amplifier's input level from the divider table, picks the code nearest 1.200 V, applies it
+and reads VOUT again. If the verified error exceeds half a step, it tries the neighbouring code
+once and keeps the better of the two. At test the chosen code is fused or held by the system.
+Over 20 mismatch samples at each corner, the untrimmed output spans -1.90 to +4.53 mV (3 sigma),
+the chosen codes are 15 and 16, and the trimmed output stays within 1.40 mV of 1.200 V over the
+full supply, load and temperature range (run C).
+
+Application information
+-----------------------
+
+Output capacitor
+   4.7 to 22 uF ceramic from VOUT to VSS, as close to the pins as the package allows. Every bench
+   uses 5 mohm ESR and 1 nH ESL. The loop needs no ESR zero, so low-ESR parts are the intended
+   use; larger ESR has not been run. The margins in the table above hold over that range.
+
+Input capacitor
+   1 uF from VIN to VSS. The benches drive VIN through 0.1 ohm.
+
+Reference and bias
+   VREF must be 0.400 V from a source of about 10 kohm or less with its own filter (the benches
+   use 10 kohm and 100 pF, and exclude the reference from the noise figure). Reference noise
+   reaches VOUT multiplied by 3. IBIAS needs 1 uA into the pin from a PMOS current source on VIN.
+   The macro's bias currents follow IBIAS in proportion.
+
+Trim pins
+   Tie each pin to VIN or VSS (the benches drive them through 1 kohm). The pins
+   are not meant to switch during operation.
+
+Start-up
+   VOUT follows VIN as it ramps and settles within the times in the table; with 22 uF and no
+   load the overshoot is largest (18.6 mV at ff_hot) and bleeds away through the bleeder.
+
+Later work
+   Current limiting, soft start and thermal shutdown are not part of this macro.
+
+Behavioural model
+-----------------
+
+``model/ldo.va`` is an event-free, continuous-time Verilog-A model for OpenVAF. It writes the
+amplifier as its pair, folds and mirror with their current limits, the driver as M6 stealing I1
+from M7A with M7A's current floored at zero, both V1 clamps and the pull-down with its gate pole as
+smooth functions, the pass device and its replicas as EKV currents of VSG that never go negative,
+the buffer, Cf and Cc with their resistors, the divider, the bleeder, the supply paths that set PSR,
+and white and flicker noise at the input pair and the divider. The model bench
+(``gloam/model_bench.py``) fits its parameters to block runs on the extracted leaves at each
+corner and compares it with the transistors on the same benches. Run M gives:
+
+================================ ==================== ================================
+Figure                           Model against         Agreement over the six points
+                                 transistors           (three corners, two capacitors)
+================================ ==================== ================================
+Load step, worst of four steps   loadstep_err_pct     3.4 to 7.6 % (limit 20 %)
+Phase margin, worst over load    pm_model_deg          within 2.1 deg
+Noise, 10 Hz to 100 kHz          vn_uvrms              4 to 9 % low
+PSR at 1 kHz                     psr_1k_db             4.9 to 6.9 dB low
+PSR at 100 kHz                   psr_100k_db           0.4 to 3.4 dB low
+================================ ==================== ================================
+
+The model is fitted at one operating temperature and supply per corner; its supply dependence is
+linear about that supply.

@@ -182,8 +182,14 @@ crossings`` (doc/crossings.rst).
      - The planned model omits the clamps, the pull-down, the floors of the pass and replica
        currents and the current limits, which set the transistors' load step.
      - serious
-     - Not built in this stage: the model comes next and is listed in signoff/pending.
-     - model_load_step (pending)
+     - Held. model/ldo.va writes these as smooth functions: the pass and replica currents as EKV
+       currents of VSG, M7A's current as a softplus of I1 - I6(V1), the amplifier's output as its
+       pair and folds with their limits, the low clamp as a logistic step at its knee, the high
+       clamp and MPD from the detector's excess current with MPD's gate pole. Each is fitted to
+       block runs on the extracted leaves, and the model bench runs the load-step bench's whole
+       sequence on model and transistors: 3.4 to 7.6 % apart over the corners and capacitors
+       (run M, doc/failures.rst items 33 to 39).
+     - model_load_step at both capacitors
    * - T6
      - The low clamp does not clamp at ss and -40 C (V1 falls to ~0.55 V at 1.6 V).
      - minor

@@ -239,3 +239,11 @@ with 4.7 uF on the extracted leaves, model against transistors, unless a line sa
     and the model carries that current onto FB; the model then reads 26.7 against 27.7 dB at
     100 kHz and 67.8 against 73.3 dB at 1 kHz (``make`` dev run at tt, 4.7 uF, before the corner
     runs).
+39. **Model VOUT 56 mV high at no load and VIN = 3.3 V** (tt fit; 157 mV with the ss_cold fit),
+    where the transistors hold 1.20111 to 1.20126 V from 1.8 to 3.3 V (model records,
+    ``python3 doc/figures.py model_line_regulation``). Cause: the driver's supply dependence was
+    fitted at the block run's VIN as an added sink on VG, linear in VIN. Far above that VIN it
+    exceeded I2, and the driver, whose M7A current is floored at zero, could not take it back, so
+    the pass device stayed on. Fix: I1 and I2 scale with VIN by one factor fitted from the same run
+    (2.4 %/V at tt), so the sink vanishes with M7A's current; the model then reads 1.20127, 1.20119
+    and 1.20111 V at 1.6, 2.4 and 3.3 V, no load.

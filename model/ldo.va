@@ -1,10 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// gloam-rail behavioural model. every parameter below is fitted per corner by gloam.model_bench from
-// the block runs; the defaults are the typical corner's design values.
+// gloam.model_bench fits every parameter to the corner's block runs; the defaults are tt's.
 // fb and v1 come out as pairs (divider and amplifier side, amplifier and driver side) so that
-// the loop can be broken at both, as on the transistors
+// the loop can be broken at both, as on the transistors.
 module gloam_ldo(vin, vss, vout, vref, fbd, fba, v1, v1d);
 inout vin, vss, vout, vref, fbd, fba, v1, v1d;
 electrical vin, vss, vout, vref, fbd, fba, v1, v1d;

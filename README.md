@@ -11,10 +11,10 @@ so no ESR zero is needed.
 
 Status: every block is transistors; the error amplifier, driver, buffer, sense mirror and
 compensation array are drawn (gdstk on the kit's PCells, `layout/`) and pass DRC and LVS in their own
-configurations, and every locked row but the model's is met at the three corners with those five
-leaves extracted. The pass device and the divider stay schematics. The behavioural model and the
-datasheet are not built yet: what is unmet or unbuilt is listed in `signoff/pending`, which CI
-prints.
+configurations, and every locked row is met at the three corners with those five leaves
+extracted, the behavioural model's row included. The pass device and the divider stay schematics.
+The datasheet is `doc/datasheet.rst`. `signoff/pending`, which CI prints, lists what is not met or
+not built.
 
 ![drawn core](doc/core.png)
 
@@ -45,49 +45,59 @@ takes Cc's bottom-plate capacitance off V1.
 
 ## Results
 
-**Run B** is the CI run (`.ci/run`, every configuration, in a fresh clone with an empty HOME) on
-commit 29235c7, 2026-12-24: 25 min 21 s on this machine's 8 cores, 241 tests passed, the leaves,
-crossings and mismatch configurations SIGNOFF PASS, `signoff/ldo.toml` SIGNOFF OPEN (only the
-model's row open, as pending lists). Source "extracted" means the five drawn leaves from their
-extracted netlists (capacitance only) with ldo_pass and ldo_div as schematics and the wire loads
-between blocks estimated (signoff labels such runs "schematic" because two blocks are not drawn).
-"All corners" is the worst over tt, ss_cold (ss, 1.6 V, -40 C) and ff_hot (ff, 3.3 V, 85 C).
+**Run C** is `signoff run signoff/ldo.toml` on commit 35b8cf9, 2026-12-24: SIGNOFF PASS, 14 min 41 s
+on this machine's 8 cores. **Run M** is `signoff sim signoff/ldo.toml model` on commit 1c69db9,
+which changed only the model and the benches' printing. RUND_LINE Source "extracted" means the five
+drawn leaves from their extracted netlists (capacitance only) with ldo_pass and ldo_div as
+schematics and the wire loads between blocks estimated (signoff labels such runs "schematic"
+because two blocks are not drawn); "model" means the Verilog-A model fitted to that corner's block
+runs. "All corners" is the worst over tt, ss_cold (ss, 1.6 V, -40 C) and ff_hot (ff, 3.3 V, 85 C).
 
 | Row | Limit | tt | All corners | Source | Status |
 |---|---|---|---|---|---|
-| regulation_typical: \|VOUT - 1.200 V\| after power-up, code 16 | <= 12 mV | 4.38 mV (0 mA, 22 uF) | (tt only) | extracted, run B | met |
-| regulation: the same at every corner | <= 12 mV | 4.38 mV | 4.58 mV (ff_hot, 0 mA, 22 uF) | extracted, run B | met |
-| trimmed_accuracy: after trim, 20 mismatch samples | <= 12 mV | 1.40 mV | 1.40 mV | extracted, run B | met |
-| untrimmed_spread: code 16, 27 C, 3 sigma about the mean | datasheet | -1.90 to +4.53 mV over the corners | | extracted, run B | stretch, printed |
-| dropout at 50 mA, 1.4 V against 1.8 V | <= 1 % | -0.003 % | -0.003 % | extracted, run B | met |
-| phase_margin: 0 to 50 mA, 4.7 and 22 uF, breaks at FB and V1 | >= 45 deg | 56.5 deg (0 mA, 4.7 uF) | 55.2 deg (ff_hot, 0 mA, 22 uF) | extracted, run B | met |
-| noise: 10 Hz to 100 kHz at 10 mA | <= 80 uVrms | 34.8 uV | 36.1 uV (ff_hot, 4.7 uF) | extracted, run B | met |
-| noise_stretch | <= 60 uVrms | 34.8 uV | 36.1 uV | extracted, run B | met (stretch) |
-| psr_1k: 1 kHz, 50 mA, 1.8 V | >= 50 dB | 73.2 dB | 73.0 dB (ff_hot, 22 uF) | extracted, run B | met |
-| psr_100k | >= 40 dB | 27.7 dB | 26.1 dB (ss_cold, 4.7 uF) | extracted, run B | missed (stretch) |
-| load_step: 0.5 -> 50 -> 0.5 mA and a second step | <= 40 mV | 16.9 mV | 17.6 mV (ff_hot, 4.7 uF) | extracted, run B | met |
-| quiescent: no load, from a transient | <= 60 uA | 53.3 uA | (tt only) | extracted, run B | met |
-| model_load_step | <= 20 % | - | - | - | not built (pending) |
+| regulation_typical: \|VOUT - 1.200 V\| after power-up, code 16 | <= 12 mV | 4.38 mV (0 mA, 22 uF) | (tt only) | extracted, run C | met |
+| regulation: the same at every corner | <= 12 mV | 4.38 mV | 4.58 mV (ff_hot, 0 mA, 22 uF) | extracted, run C | met |
+| trimmed_accuracy: after trim, 20 mismatch samples | <= 12 mV | 1.40 mV | 1.40 mV | extracted, run C | met |
+| untrimmed_spread: code 16, 27 C, 3 sigma about the mean | datasheet | -1.87 to +4.53 mV | -1.90 to +4.53 mV | extracted, run C | stretch, printed |
+| dropout at 50 mA, 1.4 V against 1.8 V | <= 1 % | -0.003 % | -0.003 % | extracted, run C | met |
+| phase_margin: 0 to 50 mA, 4.7 and 22 uF, breaks at FB and V1 | >= 45 deg | 56.5 deg (0 mA, 4.7 uF) | 55.2 deg (ff_hot, 0 mA, 22 uF) | extracted, run C | met |
+| noise: 10 Hz to 100 kHz at 10 mA | <= 80 uVrms | 34.8 uV | 36.1 uV (ff_hot, 4.7 uF) | extracted, run C | met |
+| noise_stretch | <= 60 uVrms | 34.8 uV | 36.1 uV | extracted, run C | met (stretch) |
+| psr_1k: 1 kHz, 50 mA, 1.8 V | >= 50 dB | 73.3 dB | 73.0 dB (ff_hot, 22 uF) | extracted, run C | met |
+| psr_100k | >= 40 dB | 27.7 dB | 26.1 dB (ss_cold, 4.7 uF) | extracted, run C | missed (stretch) |
+| load_step: 0.5 -> 50 -> 0.5 mA and a second step | <= 40 mV | 16.9 mV | 17.6 mV (ff_hot, 4.7 uF) | extracted, run C | met |
+| quiescent: no load, from a transient | <= 60 uA | 53.3 uA | (tt only) | extracted, run C | met |
+| model_load_step: model against transistors, worst of four steps | <= 20 % | 6.2 % (4.7 uF) | 7.6 % (ss_cold, 4.7 uF) | model and extracted, run M | met |
+| model_phase_margin (project row): the model's worst margin | >= 45 deg | 57.7 deg (4.7 uF) | 54.6 deg (ff_hot, 22 uF) | model, run M | met |
+| line_transient (project row): VIN 1.6 <-> 3.3 V in 10 us | <= 20 mV | 13.4 mV (50 mA) | 14.7 mV (ss_cold, 50 mA) | extracted, run L | met (stretch) |
 
-Design targets of this stage (not locked rows), from run B unless named:
+Run L is `signoff sim signoff/ldo.toml linestep` on 1c69db9; run C could not judge the
+line_transient row, whose bench fixes VIN at every corner, until the row gave that reason.
+
+The model against the transistors, run M, over the three corners and both capacitors: load step
+3.4 to 7.6 % apart, phase margin within 2.1 deg, noise 4 to 9 % low, PSR at 1 kHz 4.9 to 6.9 dB
+low and at 100 kHz 0.4 to 3.4 dB low (doc/datasheet.rst, "Behavioural model").
+
+Design targets of this stage (not locked rows):
 
 | Target | Figure | Met |
 |---|---|---|
-| phase margin >= 55 deg at every corner | 55.2 deg worst (ff_hot, 0 mA, 22 uF) | yes |
-| phase margin >= 55 deg at every crossing | 53.3 deg worst (ff, 85 C, 1.6 V, 0 mA, 22 uF; signoff/crossings.toml) | no |
-| phase margin >= 55 deg over 20 mismatch samples, 0 mA, 1.8 and 3.3 V | 52.5 deg worst (tt, 1.8 V, 4.7 uF; signoff/mismatch.toml) | no |
-| gain margin >= 10 dB | 15.4 dB worst at the corners, 12.6 dB at the crossings (`make crossings` on fa13410) | yes |
-| no-load current <= 54 uA at tt | 53.3 uA | yes |
-| no-load current <= 60 uA in every mismatch sample, 1.8 and 3.3 V | 51.3 to 58.4 uA | yes |
-| power-up error <= 9.6 mV | 4.58 mV worst at the corners, 6.53 mV at the crossings | yes |
+| phase margin >= 55 deg at every corner | 55.2 deg worst (ff_hot, 0 mA, 22 uF), run C | yes |
+| phase margin >= 55 deg at every crossing | 53.3 deg worst (ff, 85 C, 1.6 V, 0 mA, 22 uF; signoff/crossings.toml, run B on 29235c7) | no |
+| phase margin >= 55 deg over 20 mismatch samples, 0 mA, 1.8 and 3.3 V | 52.5 deg worst (tt, 1.8 V, 4.7 uF; signoff/mismatch.toml, run B) | no |
+| gain margin >= 10 dB | 15.4 dB worst at the corners (run C), 12.6 dB at the crossings (`make crossings` on fa13410) | yes |
+| no-load current <= 54 uA at tt | 53.3 uA, run C | yes |
+| no-load current <= 60 uA in every mismatch sample, 1.8 and 3.3 V | 51.3 to 58.4 uA, run B | yes |
+| power-up error <= 9.6 mV | 4.58 mV worst at the corners (run C), 6.53 mV at the crossings (run B) | yes |
 
-The crossings (doc/crossings.rst) all meet the rows. The drawn leaves' own rows, run B: amplifier
-gain 87.3 dB worst (>= 60), driver clamp threshold 2.90 to 2.95 x I1 (2.5 to 3.5), Rzc 1.16 to
-1.38 Mohm (1.14 to 1.40), sense ratio 2.000 (1.98 to 2.02), Cf/Cc 3.0004 (2.97 to 3.03). Areas:
-ldo_caps 2.46 x 10^5 um2, ldo_ea 19,900 um2, ldo_drv 3,600 um2, ldo_buf 3,330 um2, ldo_sense 550 um2.
-Two planted faults are caught in run B: the pass device's length slip (power-up row) and a cut gate
-strap in the sense mirror (LVS). The full per-point figures are in each run's
-`build/signoff/CONFIG/spec/values.csv` (not committed).
+The drawn leaves' own rows (run B, circuits unchanged since): amplifier gain 87.3 dB worst (>= 60),
+driver clamp threshold 2.90 to 2.95 x I1 (2.5 to 3.5), Rzc 1.16 to 1.38 Mohm (1.14 to 1.40), sense
+ratio 2.000 (1.98 to 2.02), Cf/Cc 3.0004 (2.97 to 3.03). Areas: ldo_caps 2.46 x 10^5 um2, ldo_ea
+19,900 um2, ldo_drv 3,600 um2, ldo_buf 3,330 um2, ldo_sense 550 um2. Three planted faults are
+caught: the pass device's length slip (power-up row), a bleeder sized as one unit (the model's
+phase-margin row: 39.5 deg against 57.7 at tt, 4.7 uF, `signoff sim` on a patched copy) and a cut gate strap in the sense mirror
+(LVS). The full per-point figures are in each run's `build/signoff/CONFIG/spec/values.csv` (not
+committed).
 
 ## Commands
 
@@ -96,13 +106,14 @@ strap in the sense mirror (LVS). The full per-point figures are in each run's
     make layout     # the drawn leaves to build/gds/CELL.gds (never committed)
     make crossings  # outside CI: loop, start-up and block benches at the range crossings
     make plan       # the floorplan and doc/core.png
+    make datasheet  # outside CI: the datasheet's curves to doc/figures/ (F="psr noise" for some)
 
 While designing: `make bench B=stability C=ss_cold` runs one bench at one corner (through
 `signoff sim`), `make block D=bench/blocks/ea_ol.sp C=tt` one block bench.
 
-The project needs **signoff**, its sign-off command (`signoff help`), ngspice 45, Magic, netgen,
-KLayout with the IHP SG13G2 kit under `$PDK_ROOT`, and gdstk and matplotlib from the package
-registry (`.ci/run` installs them). Only a last line of **SIGNOFF PASS** from `signoff run` is
+The project needs **signoff**, its sign-off command (`signoff help`), ngspice 45, OpenVAF, Magic,
+netgen, KLayout with the IHP SG13G2 kit under `$PDK_ROOT`, and NumPy, SciPy, gdstk and matplotlib
+from the package registry (`.ci/run` installs them). Only a last line of **SIGNOFF PASS** from `signoff run` is
 signed off; SIGNOFF OPEN means that everything that failed is on the pending list, which is not a
 sign-off.
 
@@ -112,14 +123,19 @@ sign-off.
   ldo_div); `ldo_top.sp` wires them (not a listed cell), `wireload.sp` holds the estimated wire
   loads; `gen_div.py` writes `ldo_div.sp`, `gen_caps.py` writes `ldo_caps.sp`.
 - `bench/`: the regulator's benches (plain ngspice decks, `fixture.sp` around the macro);
-  `bench/blocks/`: block benches used while designing, run by `bench/blocks/run`.
+  `bench/blocks/`: block benches used while designing, run by `bench/blocks/run`;
+  `bench/model/`: the block runs that the model is fitted to.
+- `model/ldo.va`: the behavioural model (Verilog-A for OpenVAF).
 - `gloam/`: the trim procedure (`trim.py`), the trim bench (`trim_bench.py`) with its ngspice
   runner (`spice.py`), and the measurements the benches' scripts make (`loopgain.py`,
-  `measure.py`, `noise_share.py`, reading ngspice's tables through `wrdata.py`); `tests/`: their tests.
+  `measure.py`, `noise_share.py`, reading ngspice's tables through `wrdata.py`), the model bench
+  (`model_bench.py`) with its fits (`fit.py`), and the model's long records (`records.py`);
+  `tests/`: their tests.
 - `layout/`: `core.py` writes the drawn leaves (one module a block), `kit.py` makes the kit's PCells,
   `rules.py` measures LU.b and the wide-metal spacing on every written GDS, `plan.py` the floorplan.
 - `signoff/`: `ldo.toml` (the configuration), `ldo.limits.toml` (the specification's locked rows),
   one kind-analog configuration a drawn leaf, `crossings.toml`, `mismatch.toml`, and `pending`.
 - `tests/faults/`: the planted faults, each a patch.
-- `doc/`: `design_review.rst` (the review findings and what covers each), `failures.rst`,
-  `crossings.rst`, `core.png` (written by `layout/plan.py`).
+- `doc/`: `datasheet.rst`, `design_review.rst` (the review findings and what covers each),
+  `failures.rst`, `crossings.rst`, `core.png` (written by `layout/plan.py`), and `figures/`, the
+  datasheet's curves, written by `figures.py` (`make datasheet`).
