@@ -87,7 +87,8 @@ reports such runs as "schematic" because two blocks are not drawn. The runs are:
 - run M: ``signoff sim signoff/ldo.toml model`` on commit 1c69db9 (model against transistors).
 
 The circuits are the same in all four; only the model and the benches' printing changed between
-35b8cf9 and 1c69db9.
+35b8cf9 and 1c69db9. The CI run on commit b03cb10 (``.ci/run`` in a fresh clone, 20 min 33 s, every
+configuration SIGNOFF PASS) reproduced every figure of runs C, G, L and M to the printed digits.
 
 .. list-table::
    :header-rows: 1

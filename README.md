@@ -45,9 +45,13 @@ takes Cc's bottom-plate capacitance off V1.
 
 ## Results
 
-**Run C** is `signoff run signoff/ldo.toml` on commit 35b8cf9, 2026-12-24: SIGNOFF PASS, 14 min 41 s
-on this machine's 8 cores. **Run M** is `signoff sim signoff/ldo.toml model` on commit 1c69db9,
-which changed only the model and the benches' printing. RUND_LINE Source "extracted" means the five
+**Run C** is `signoff run signoff/ldo.toml` on commit 35b8cf9 (with `signoff/pending` then listing
+only the datasheet), 2026-12-24: SIGNOFF PASS, 14 min 41 s on this machine's 8 cores. **Run M** is `signoff sim signoff/ldo.toml model` on commit 1c69db9,
+which changed only the model and the benches' printing. **Run D** is the CI run (`.ci/run`, every
+configuration, in a fresh clone with an empty HOME) on commit b03cb10: 20 min 33 s on this
+machine's 8 cores, 285 tests passed, every configuration SIGNOFF PASS, `signoff/pending` empty. Run
+D reproduced every row figure of runs C, L and M and the ground current of run G to the printed
+digits; the lock is compared only outside the clean clone (run C: lock PASS). Source "extracted" means the five
 drawn leaves from their extracted netlists (capacitance only) with ldo_pass and ldo_div as
 schematics and the wire loads between blocks estimated (signoff labels such runs "schematic"
 because two blocks are not drawn); "model" means the Verilog-A model fitted to that corner's block
