@@ -26,7 +26,6 @@ JOBS = 2
 SOURCE = "extracted leaves (ldo_pass and ldo_div as schematics)"
 SIZE = (6.4, 4.4)
 DPI = 100
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.I)
 LOADS = {0.0: "0 mA", 5e-4: "0.5 mA", 1e-3: "1 mA", 0.01: "10 mA", 0.05: "50 mA"}
 MODEL_RUN = f"signoff sim {CONFIG} model"
@@ -36,16 +35,6 @@ COUTS = (4.7e-6, 22e-6)
 
 class FigureError(RuntimeError):
     """A run that left no file to draw from, or a file that cannot be read."""
-
-
-def printed(text):
-    """The figures that a log holds as "name = number" lines, the last one of each name."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match[1]] = float(match[2])
-    return found
 
 
 def run_params(text):
@@ -135,7 +124,7 @@ def figures_of(folder, log):
     path = folder / log
     if not path.exists():
         raise FigureError(f"{path} is missing: the run failed")
-    return printed(path.read_text(errors="replace"))
+    return spice.printed(path.read_text(errors="replace"))
 
 
 def save(fig, name, run, title):

@@ -25,7 +25,6 @@ PSR_KEPT = ("run.sp", "run.log", "psr.txt")
 STEPS = 4
 TEMPERATURES = (-40, 0, 27, 55, 85)
 JOBS = 2
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 TEMP_LINE = re.compile(r"^\.temp\s+\S+\s*$", re.I | re.M)
 
 
@@ -44,12 +43,7 @@ def printed(path):
             text = f.read()
     except OSError as exc:
         raise RecordError(f"cannot read {path}: {exc.strerror}") from None
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match[1]] = float(match[2])
-    return found
+    return spice.printed(text)
 
 
 def finished(folder):

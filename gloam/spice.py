@@ -6,6 +6,7 @@ import subprocess
 
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+NUMBER = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 class SpiceError(RuntimeError):
@@ -61,3 +62,13 @@ def run(deck_text, folder, name, timeout=900, osdi=None):
         if m:
             figures[m.group(1)] = m.group(2)
     return figures
+
+
+def printed(text):
+    """The figures that a log holds as "name = number" lines, the last one of each name."""
+    found = {}
+    for line in text.splitlines():
+        match = NUMBER.match(line)
+        if match:
+            found[match[1]] = float(match[2])
+    return found

@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from gloam import spice
+
 SPEC = importlib.util.spec_from_file_location("figures", Path(__file__).resolve().parent.parent / "doc" / "figures.py")
 figures = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(figures)
@@ -21,7 +23,7 @@ def test_printed_reads_echo_and_meas_lines():
         "vout_op_v = 1.19",
         "psr_1k_db = nan",
     ])
-    assert figures.printed(log) == {"vout_op_v": 1.19, "g1k": -73.32539}
+    assert spice.printed(log) == {"vout_op_v": 1.19, "g1k": -73.32539}
 
 
 def test_run_params_take_signoffs_last_word():
