@@ -114,10 +114,7 @@ def cap_name(farads):
 
 
 def read(folder, name, columns):
-    path = folder / name
-    if not path.exists():
-        raise FigureError(f"{path} is missing: the run failed")
-    return read_table(str(path), columns, FigureError, min_rows=2)
+    return read_table(str(folder / name), columns, FigureError, min_rows=2)
 
 
 def figures_of(folder, log):

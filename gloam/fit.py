@@ -40,10 +40,7 @@ def dlnekv(x):
 
 def read(path, columns):
     """A block run's wrdata table; a missing, short or garbled file raises FitError."""
-    try:
-        return read_table(path, columns, FitError, min_rows=3)
-    except OSError as exc:
-        raise FitError(f"cannot read {path}: {exc.strerror}") from None
+    return read_table(path, columns, FitError, min_rows=3)
 
 
 def complex_columns(a, k):

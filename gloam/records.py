@@ -128,10 +128,7 @@ def deck(title, run, body):
 
 
 def table(folder, name, columns):
-    path = os.path.join(folder, name)
-    if not os.path.isfile(path):
-        raise RecordError(f"{path} is missing: the run failed")
-    return read_table(path, columns, RecordError, min_rows=2)
+    return read_table(os.path.join(folder, name), columns, RecordError, min_rows=2)
 
 
 def psr(run, folder):

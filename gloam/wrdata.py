@@ -9,10 +9,14 @@ import numpy as np
 def read_table(path, columns, error=ValueError, min_rows=1):
     """All rows of a wrdata file as an array of `columns` finite numbers each.
 
-    A row with another number of columns, a value that is no number or not finite, or fewer than
-    `min_rows` rows raise `error`, naming the file and line."""
+    A file that cannot be read, a row with another number of columns, a value that is no number or
+    not finite, or fewer than `min_rows` rows raise `error`, naming the file and line."""
     rows = []
-    with open(path) as f:
+    try:
+        f = open(path)
+    except OSError as exc:
+        raise error(f"cannot read {path}: {exc.strerror}") from None
+    with f:
         for n, line in enumerate(f, 1):
             if not line.strip():
                 continue
