@@ -157,15 +157,20 @@ def fit_rational(freq, h, nzeros=1, npoles=1):
     return g, fz, fp
 
 
-def capacitance(freq, y, band):
-    """Median of Im(y) / (2 pi f) over the frequencies in `band` (low, high), in farads."""
+def transcapacitance(freq, y, band):
+    """Median of Im(y) / (2 pi f) over the frequencies in `band` (low, high), in farads, signed."""
     freq, y = np.asarray(freq, float), np.asarray(y, complex)
     sel = (freq >= band[0]) & (freq <= band[1])
     _check(freq[sel], least=2)
-    c = np.imag(y[sel]) / (2 * math.pi * freq[sel])
-    if np.median(c) < 0:
-        raise FitError(f"negative capacitance ({np.median(c):.3g} F): a sign is wrong")
-    return float(np.median(c))
+    return float(np.median(np.imag(y[sel]) / (2 * math.pi * freq[sel])))
+
+
+def capacitance(freq, y, band):
+    """The same as transcapacitance for a capacitor, which must come out positive."""
+    c = transcapacitance(freq, y, band)
+    if c < 0:
+        raise FitError(f"negative capacitance ({c:.3g} F): a sign is wrong")
+    return c
 
 
 def fit_noise(freq, density):
@@ -225,3 +230,45 @@ def fit_series_branch(freq, i_in, i_out):
     if np.max(np.abs(resid(r.x))) > 0.05:
         raise FitError("the branch does not fit a series capacitor and resistor")
     return tuple(math.exp(x) for x in r.x)
+
+
+def fit_pass(vsg, vsd, ip, vt):
+    """(ips, vpt, vpn, lamp) of the pass device over gate and drain sweeps."""
+    _check(vsg, vsd, ip, least=5)
+    if np.any(np.asarray(ip) <= 0):
+        raise FitError("a pass current is not positive")
+    scale = float(np.max(ip))
+
+    def current(q):
+        ips, vpt, vpn, lamp = scale * math.exp(q[0]), q[1], math.exp(q[2]), q[3]
+        xf = (vsg - vpt) / vpn
+        return ips * (ekv(xf) - ekv(xf - vsd / vt)) * (1 + lamp * vsd)
+
+    def resid(q):
+        return np.log(np.maximum(current(q), 1e-30)) - np.log(ip)
+
+    r = least_squares(resid, [-3.0, 0.5, math.log(0.04), 0.05], method="lm", max_nfev=20000)
+    worst = float(np.max(np.abs(resid(r.x))))
+    if worst > 0.3:
+        raise FitError(f"the pass device does not fit (worst log error {worst:.3g})")
+    return scale * math.exp(r.x[0]), float(r.x[1]), math.exp(r.x[2]), float(r.x[3])
+
+
+def fit_buffer(vbuf, is2):
+    """(ifl, i8s, v8t, v8n): the m8 diode carries the floor plus the ms2 current."""
+    _check(vbuf, is2, least=5)
+    if np.any(np.asarray(is2) < 0):
+        raise FitError("an ms2 current is negative")
+    ifl0 = 3e-6
+
+    def resid(q):
+        ifl, i8s, v8t, v8n = ifl0 * math.exp(q[0]), ifl0 * math.exp(q[1]), q[2], math.exp(q[3])
+        return np.log(i8s * ekv((vbuf - v8t) / v8n)) - np.log(ifl + is2)
+
+    r = least_squares(resid, [0.0, 0.0, float(np.min(vbuf)), math.log(0.04)], method="lm",
+                      max_nfev=20000)
+    worst = float(np.max(np.abs(resid(r.x))))
+    if worst > 0.3:
+        raise FitError(f"the buffer's diode does not fit (worst log error {worst:.3g})")
+    q = r.x
+    return ifl0 * math.exp(q[0]), ifl0 * math.exp(q[1]), float(q[2]), math.exp(q[3])

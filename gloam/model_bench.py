@@ -87,8 +87,7 @@ def fit_blocks(folder, figures, vdd, temp):
     p["rth"] = (number(div, "fb_inj_v") - number(div, "fb_v")) / 1e-6
     a = fit.read(path("div_supply.txt"), 3)
     freq, v = fit.complex_columns(a, 0)
-    low = freq <= 1e4
-    p["cfbvin"] = max(float(np.median(np.imag(v[low]) / (2 * math.pi * freq[low] * p["rth"]))), 0.0)
+    p["cfbvin"] = max(fit.transcapacitance(freq, v, (0, 1e4)) / p["rth"], 0.0)
     a = fit.read(path("div_noise.txt"), 2)
     p["dnw"], p["dnf"] = fit.fit_noise(a[:, 0], a[:, 1])
 
@@ -123,7 +122,7 @@ def fit_blocks(folder, figures, vdd, temp):
     a = fit.read(path("ea_supply.txt"), 3)
     freq, y = fit.complex_columns(a, 0)
     p["gvin"] = max(float(np.real(y[0])), 0.0)
-    p["cvin"] = max(float(np.median(np.imag(y[freq <= 1e5]) / (2 * math.pi * freq[freq <= 1e5]))), 0.0)
+    p["cvin"] = max(fit.transcapacitance(freq, y, (0, 1e5)), 0.0)
     p["vinq"] = vdd
     a = fit.read(path("ea_yout.txt"), 3)
     freq, y = fit.complex_columns(a, 0)
@@ -176,7 +175,7 @@ def fit_blocks(folder, figures, vdd, temp):
     vsd = np.concatenate([np.full(len(a), vdd - 1.2), vdd - b[:, 0]])
     ip = np.concatenate([ip1, b[:, 1] + ibl])
     keep = (ip > 1e-6) & (vsd > 0.02)
-    p["ips"], p["vpt"], p["vpn"], p["lamp"] = fit_pass(vsg[keep], vsd[keep], ip[keep], vt)
+    p["ips"], p["vpt"], p["vpn"], p["lamp"] = fit.fit_pass(vsg[keep], vsd[keep], ip[keep], vt)
     xf = (vsg1 - p["vpt"]) / p["vpn"]
     is1_unit = p["ips"] * (fit.ekv(xf) - fit.ekv(xf - vsg1 / vt)) * (1 + p["lamp"] * vsg1)
     on = is1 > 50e-9
@@ -184,7 +183,7 @@ def fit_blocks(folder, figures, vdd, temp):
     p["k2"] = K2
     vsdb = vdd - vbuf
     is2 = K2 * p["ips"] / p["k1"] * (fit.ekv(xf) - fit.ekv(xf - vsdb / vt)) * (1 + p["lamp"] * vsdb)
-    p["ifl"], p["i8s"], p["v8t"], p["v8n"] = fit_buffer(vbuf, is2)
+    p["ifl"], p["i8s"], p["v8t"], p["v8n"] = fit.fit_buffer(vbuf, is2)
 
     # gate pole of m7a, gate capacitances
     a = fit.read(path("stage_ac_v1.txt"), 6)
@@ -203,7 +202,7 @@ def fit_blocks(folder, figures, vdd, temp):
     a = fit.read(path("stage_ac_supply.txt"), 6)
     freq, y = fit.complex_columns(a, 0)
     p["kvd"] = max(-float(np.real(y[0])), 0.0) / (NDRV * p["i1d"] - p["i2d"])
-    p["cdvin"] = max(-float(np.median(np.imag(y[freq <= 1e5]) / (2 * math.pi * freq[freq <= 1e5]))), 0.0)
+    p["cdvin"] = max(-fit.transcapacitance(freq, y, (0, 1e5)), 0.0)
     a = fit.read(path("stage_ac_vga.txt"), 3)
     freq, y = fit.complex_columns(a, 0)
     c_drv_vg = fit.capacitance(freq, -y, (1e5, 1e7))
@@ -248,47 +247,6 @@ def fit_blocks(folder, figures, vdd, temp):
     p["v1q"] = v1op
     p["ndrv"], p["n7"], p["rdet"], p["kpd"] = NDRV, N7, RDET, KPD
     return p
-
-
-def fit_pass(vsg, vsd, ip, vt):
-    """(ips, vpt, vpn, lamp) of the pass device over gate and drain sweeps."""
-    from scipy.optimize import least_squares
-
-    scale = float(np.max(ip))
-
-    def current(q):
-        ips, vpt, vpn, lamp = scale * math.exp(q[0]), q[1], math.exp(q[2]), q[3]
-        xf = (vsg - vpt) / vpn
-        return ips * (fit.ekv(xf) - fit.ekv(xf - vsd / vt)) * (1 + lamp * vsd)
-
-    def resid(q):
-        return np.log(np.maximum(current(q), 1e-30)) - np.log(ip)
-
-    r = least_squares(resid, [-3.0, 0.5, math.log(0.04), 0.05], method="lm", max_nfev=20000)
-    worst = float(np.max(np.abs(resid(r.x))))
-    if worst > 0.3:
-        raise fit.FitError(f"the pass device does not fit (worst log error {worst:.3g})")
-    return scale * math.exp(r.x[0]), float(r.x[1]), math.exp(r.x[2]), float(r.x[3])
-
-
-def fit_buffer(vbuf, is2):
-    """(ifl, i8s, v8t, v8n): the m8 diode carries the floor plus the ms2 current."""
-    from scipy.optimize import least_squares
-
-    ifl0 = 3e-6
-
-    def resid(q):
-        ifl, i8s, v8t, v8n = ifl0 * math.exp(q[0]), ifl0 * math.exp(q[1]), q[2], math.exp(q[3])
-        return np.log(i8s * fit.ekv((vbuf - v8t) / v8n)) - np.log(ifl + is2)
-
-    r = least_squares(resid, [0.0, 0.0, float(np.min(vbuf)), math.log(0.04)], method="lm",
-                      max_nfev=20000)
-    worst = float(np.max(np.abs(resid(r.x))))
-    if worst > 0.3:
-        raise fit.FitError(f"the buffer's diode does not fit (worst log error {worst:.3g})")
-    q = r.x
-    return ifl0 * math.exp(q[0]), ifl0 * math.exp(q[1]), float(q[2]), math.exp(q[3])
-
 
 
 def model_netlist(params):
@@ -339,8 +297,7 @@ def compile_model(folder):
 
 
 def loadstep_steps(folder, deck, tag, osdi=None):
-    figures = spice.run(deck, folder, tag, osdi=osdi)
-    del figures
+    spice.run(deck, folder, tag, osdi=osdi)
     t, (vout,) = measure.read_wave(os.path.join(folder, "loadstep.txt"), 1)
     os.replace(os.path.join(folder, "loadstep.txt"), os.path.join(folder, f"loadstep_{tag}.txt"))
     _, detail = measure.loadstep(t, vout, list(UPS), list(DOWNS))
@@ -376,12 +333,13 @@ def build_model(header, netlist, folder, vdd, temp):
     return params, osdi, model
 
 
-def model_margins(header, model, osdi, folder):
+def margins(header, folder, side, netlist=None, model=None, osdi=None):
+    """Worst phase margin over the FB and V1 breaks at each row load, on "transistors" or "model"."""
     pm = {}
     for load in PM_LOADS:
         tag = f"{load * 1e3:g}ma".replace(".", "p")
-        deck = bench_deck("stability", header, model=model, params={"iload": load})
-        pm[tag] = phase_margin(folder, deck, f"stability_model_{tag}", ["loop_fb.txt", "loop_v1.txt"],
+        deck = bench_deck("stability", header, netlist=netlist, model=model, params={"iload": load})
+        pm[tag] = phase_margin(folder, deck, f"stability_{side}_{tag}", ["loop_fb.txt", "loop_v1.txt"],
                                osdi=osdi)
     return pm
 
@@ -392,12 +350,7 @@ def compare(header, netlist, model, osdi, folder):
                                  "transistors")
     behaviour = loadstep_steps(folder, bench_deck("loadstep", header, model=model), "model",
                                osdi=osdi)
-    pm = {}
-    for load in PM_LOADS:
-        tag = f"{load * 1e3:g}ma".replace(".", "p")
-        deck = bench_deck("stability", header, netlist=netlist, params={"iload": load})
-        pm[tag] = phase_margin(folder, deck, f"stability_transistors_{tag}",
-                               ["loop_fb.txt", "loop_v1.txt"])
+    pm = margins(header, folder, "transistors", netlist=netlist)
     side = {}
     for bench, keys in (("noise", ("vn_uvrms",)), ("psr", ("psr_1k_db", "psr_100k_db"))):
         tr = spice.run(bench_deck(bench, header, netlist=netlist), folder, f"{bench}_transistors")
@@ -426,7 +379,7 @@ def main(argv):
         return 2
     try:
         params, osdi, model = build_model(header, netlist, folder, vdd, temp)
-        pm_model = model_margins(header, model, osdi, folder)
+        pm_model = margins(header, folder, "model", model=model, osdi=osdi)
         if not margin_only:
             transistors, behaviour, pm_tr, side = compare(header, netlist, model, osdi, folder)
             err = fit.worst_error_pct(behaviour, transistors)

@@ -156,3 +156,28 @@ def test_wireloads_read():
     caps = model_bench.wireloads()
     assert caps["CVG"] == pytest.approx(0.3e-12)
     assert caps["CV1"] == pytest.approx(45e-15)
+
+
+def test_pass_device_over_gate_and_drain():
+    vt = 0.02585
+    vsg = np.concatenate([np.linspace(0.4, 1.3, 60), np.full(40, 0.9)])
+    vsd = np.concatenate([np.full(60, 0.6), np.linspace(0.03, 1.8, 40)])
+    xf = (vsg - 0.6) / 0.036
+    ip = 3e-3 * (fit.ekv(xf) - fit.ekv(xf - vsd / vt)) * (1 + 0.045 * vsd)
+    ips, vpt, vpn, lamp = fit.fit_pass(vsg, vsd, ip, vt)
+    assert ips == pytest.approx(3e-3, rel=1e-2)
+    assert vpt == pytest.approx(0.6, abs=1e-3)
+    assert vpn == pytest.approx(0.036, rel=1e-2)
+    assert lamp == pytest.approx(0.045, rel=2e-2)
+
+
+def test_buffer_floor_and_diode():
+    vbuf = np.linspace(0.70, 1.25, 56)
+    total = 3.5e-6 * fit.ekv((vbuf - 0.64) / 0.054)
+    is2 = total - 3.5e-6 * fit.ekv((0.70 - 0.64) / 0.054)
+    ifl, i8s, v8t, v8n = fit.fit_buffer(vbuf, is2)
+    assert ifl == pytest.approx(3.5e-6 * float(fit.ekv((0.70 - 0.64) / 0.054)), rel=2e-2)
+    assert v8t == pytest.approx(0.64, abs=5e-3)
+    assert v8n == pytest.approx(0.054, rel=2e-2)
+    with pytest.raises(fit.FitError):
+        fit.fit_buffer(vbuf, -is2 + 1e-3 * np.sin(40 * vbuf))
