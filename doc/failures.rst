@@ -247,3 +247,15 @@ with 4.7 uF on the extracted leaves, model against transistors, unless a line sa
     the pass device stayed on. Fix: I1 and I2 scale with VIN by one factor fitted from the same run
     (2.4 %/V at tt), so the sink vanishes with M7A's current; the model then reads 1.20127, 1.20119
     and 1.20111 V at 1.6, 2.4 and 3.3 V, no load.
+40. **Line-step excursion read against a drifting reference** (first cut of bench/linestep.sp, tt,
+    0 mA): with the first VIN edge a few hundred microseconds after power-up, VOUT was still 2.3 mV
+    high and bleeding its start-up overshoot, so the 1 us reference before the edge was no settled
+    value. Fix: the rising edge comes at 1.5 ms and the falling one at 1.8 ms, after the overshoot
+    has bled away through the bleeder.
+41. **Block runs stopped on "no such plot named noise1"** (bench/model/div.sp and ea.sp, tt): the
+    noise plots' numbers depend on how many analyses ran before (after two operating points the
+    spectrum was noise2). Fix: ``setplot previous`` right after the noise analysis, which is the
+    spectrum whatever its number.
+42. **The line-transient row was not judged in the first full run** (run C): signoff reported it
+    "not measured" because its bench fixes VIN at 1.6 and 3.3 V and never uses the corner's vdd.
+    Fix: the row gives that reason, as the dropout and PSR rows do; runs L and D judge it.
