@@ -116,7 +116,7 @@ def netlist(el, r_tt):
     for c in range(0, 32, 4):
         L.append("*  " + "  ".join(f"c{c + i:02d} {r_tt[c + i]:.7f}" for i in range(4)))
     L.append("")
-    L.append(".subckt ldo_div VIN VSS VOUT FB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4")
+    L.append(".subckt ldo_div VIN VSS VOUT FB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 NB")
     L.append("")
     L.append("* string from vss upward")
     L.append("* 1/3 of the head resistance lies below the mid tap, so the ratios hold over corners")
@@ -129,6 +129,10 @@ def netlist(el, r_tt):
             why = f"(1 - r(0)) rtot / {N_TOP}"
         L.append(f"{name} {b} {a} VSS rppd w={w:g}u l={l:.3f}u b=0   ; {why}, "
                  f"{res(l, w):.1f} ohm")
+    L.append("")
+    L.append("* open trim pins read 0")
+    for k in range(5):
+        L.append(f"XPD{k} TRIM{k} NB VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1   ; ~1/40 of an nb unit, tens of nA")
     L.append("")
     L.append("* trim bit complements")
     for k in range(5):

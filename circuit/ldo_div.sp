@@ -10,7 +10,7 @@
 *  c24 0.3275328  c25 0.3268640  c26 0.3261974  c27 0.3255340
 *  c28 0.3248728  c29 0.3242148  c30 0.3235589  c31 0.3229064
 
-.subckt ldo_div VIN VSS VOUT FB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+.subckt ldo_div VIN VSS VOUT FB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 NB
 
 * string from vss upward
 * 1/3 of the head resistance lies below the mid tap, so the ratios hold over corners
@@ -78,6 +78,13 @@ XRT21 nt22 nt21 VSS rppd w=2u l=60.585u b=0   ; (1 - r(0)) rtot / 25, 7864.1 ohm
 XRT22 nt23 nt22 VSS rppd w=2u l=60.585u b=0   ; (1 - r(0)) rtot / 25, 7864.1 ohm
 XRT23 nt24 nt23 VSS rppd w=2u l=60.585u b=0   ; (1 - r(0)) rtot / 25, 7864.1 ohm
 XRT24 VOUT nt24 VSS rppd w=2u l=60.585u b=0   ; (1 - r(0)) rtot / 25, 7864.1 ohm
+
+* open trim pins read 0
+XPD0 TRIM0 NB VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1   ; ~1/40 of an nb unit, tens of nA
+XPD1 TRIM1 NB VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1   ; ~1/40 of an nb unit, tens of nA
+XPD2 TRIM2 NB VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1   ; ~1/40 of an nb unit, tens of nA
+XPD3 TRIM3 NB VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1   ; ~1/40 of an nb unit, tens of nA
+XPD4 TRIM4 NB VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1   ; ~1/40 of an nb unit, tens of nA
 
 * trim bit complements
 XINV0 VIN VSS TRIM0 TRIM0B ldo_div_inv

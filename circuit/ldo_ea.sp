@@ -1,5 +1,5 @@
 * ldo_ea: pmos-input folded-cascode error amplifier with its bias
-.subckt ldo_ea VIN VSS VREF FB V1 CFN IBIAS PB NB
+.subckt ldo_ea VIN VSS VREF FB V1 CFN IBIAS PB NB SS
 
 * bias from ibias
 * ma carries ibias and mb, at 8 x its density, holds n ut ln 8 across rpt, so pb and nb carry a
@@ -26,6 +26,7 @@ XMCP VCP VCP VIN VIN sg13_hv_pmos w=1u l=4u ng=1         $ strong inversion, vsd
 XMT CS VTB VIN VIN sg13_hv_pmos w=240u l=1u ng=24        $ tail 6 uA, weak inversion, vdsat ~0.09 V
 XM1A FA FB CS CS sg13_hv_pmos w=400u l=1u ng=40          $ w/l 400, 400 um2 against flicker, ic ~0.08 at ss, -40 C
 XM1B CFN VREF CS CS sg13_hv_pmos w=400u l=1u ng=40       $ vref side, drains into cfn
+XM1C CFN SS CS CS sg13_hv_pmos w=400u l=1u ng=40         $ soft start: the lower of vref and ss leads; m1b's size, so fb follows ss without offset
 
 * fold sinks and cascodes
 XM3A FA VNS VSS VSS sg13_hv_nmos w=48u l=12u ng=10       $ 5 uA, w/l 4 for vdsat ~0.17 V, 576 um2 against flicker

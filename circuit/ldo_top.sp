@@ -1,12 +1,15 @@
 * ldo_top: the regulator; ldo_core brings fb and v1 out as pairs so that the loop can be broken
 .subckt ldo_core VIN VSS VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 FBD FBA V1A V1D
-XEA   VINA VSS VREF FBA V1A CFN IBIAS PB NB          ldo_ea
-XDIV  VINA VSS VOUT FBD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ldo_div
+XEA   VINA VSS VREF FBA V1A CFN IBIAS PB NB SS       ldo_ea
+XDIV  VINA VSS VOUT FBD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 NB ldo_div
 XDRV  VINA VSS V1D VG PB NB PD                      ldo_drv
 XSNS  VINP VG BUF                                   ldo_sense
-XPASS VINP VSS VG VOUTP NB PD                       ldo_pass
+XPASS VINP VSS VG VOUTP NB PD VW                    ldo_pass
 XBUF  VINA VSS BUF CXC PB                           ldo_buf
 XCAPS VOUT BUF CXC CFN V1A VSS                      ldo_caps
+XSS   VINA VSS IBIAS PB NB FBD SS PD VG ON HOT      ldo_ss
+XREV  VINP VSS VG VOUTP NB VW                       ldo_rev
+RONTMP VINA ON 1k
 XWIRE VIN VINA VINP VOUT VOUTP VG V1A FBA CFN BUF CXC VSS ldo_wireload
 .ends ldo_core
 

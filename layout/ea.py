@@ -13,8 +13,8 @@ RING = 1.0
 
 # west to east; V1 and CFN last, on the east edge facing the driver and the capacitor array
 NETS = ["VIN", "VSS", "IBIAS", "SB", "NB", "PB", "VTB", "VNS", "VCN", "VCP", "CS",
-        "FB", "VREF", "FA", "DA", "XA", "XB", "CFN", "V1"]
-PORTS = ["VIN", "VSS", "VREF", "FB", "V1", "CFN", "IBIAS", "PB", "NB"]
+        "FB", "VREF", "SS", "FA", "DA", "XA", "XB", "CFN", "V1"]
+PORTS = ["VIN", "VSS", "VREF", "FB", "V1", "CFN", "IBIAS", "PB", "NB", "SS"]
 
 
 def um(value):
@@ -78,6 +78,9 @@ ROWS = [
     # input pair, ABBA over BAAB, in its own well at CS
     ("p", "CS", [dummy("CS"), pair("A"), pair("B"), pair("B"), pair("A"), dummy("CS")]),
     ("p", "CS", [dummy("CS"), pair("B"), pair("A"), pair("A"), pair("B"), dummy("CS")]),
+
+    # soft-start input beside the pair, in the same well; no matching needed
+    ("p", "CS", [dummy("CS")] + [mos("p", 100.0, 1.0, 10, "CFN", "SS", "CS") for _ in range(4)] + [dummy("CS")]),
 
     # nmos cascodes
     ("n", "VSS", [mos("n", 40.0, 1.0, 4, "DA", "VCN", "FA"), mos("n", 40.0, 1.0, 4, "V1", "VCN", "CFN")]),

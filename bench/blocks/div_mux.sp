@@ -16,7 +16,11 @@ RT1 s1 trim1 1k
 RT2 s2 trim2 1k
 RT3 s3 trim3 1k
 RT4 s4 trim4 1k
-XDIV vin 0 vout fb trim0 trim1 trim2 trim3 trim4 ldo_div
+* pull-down bias, one nb unit from its own supply
+VNB vnb 0 {vdd}
+INB vnb nb 1u
+XNBD nb nb 0 0 sg13_hv_nmos w=1u l=2u ng=1
+XDIV vin 0 vout fb trim0 trim1 trim2 trim3 trim4 nb ldo_div
 * the test current is 1 A ac at 1 Hz with no dc part, because a dc current would lift the taps
 * (1 uA x 73 kohm = 73 mV) and read a weaker switch. each level reads as the drop across its switch.
 ITEST 0 fb dc 0 ac 1

@@ -14,7 +14,11 @@ RT1 t1s trim1 1k
 RT2 t2s trim2 1k
 RT3 t3s trim3 1k
 RT4 t4s trim4 1k
-XDIV vin 0 vout fb trim0 trim1 trim2 trim3 trim4 ldo_div
+* pull-down bias, one nb unit from its own supply
+VNB vnb 0 {vdd}
+INB vnb nb 1u
+XNBD nb nb 0 0 sg13_hv_nmos w=1u l=2u ng=1
+XDIV vin 0 vout fb trim0 trim1 trim2 trim3 trim4 nb ldo_div
 CFB fb 0 1p   ; ea input pair gate
 ITEST 0 fb dc 0 ac 1
 

@@ -17,7 +17,9 @@ Xnla nbla nba 0 0 sg13_hv_nmos w=4u l=2u ng=4
 Vnla nbla 0 0.6
 Xpla pbla pba vin vin sg13_hv_pmos w=8u l=2u ng=4
 Vpla pbla 0 0.6
-Xea vina 0 vref fba v1a cfna ibiasa pba nba ldo_ea
+* soft-start input at the top of its ramp, above vref
+VSSR ssr 0 1.0
+Xea vina 0 vref fba v1a cfna ibiasa pba nba ssr ldo_ea
 Cla v1a 0 3p
 * v1 is held at v1t by a slow servo that moves fb against vref by at most 0.1 V. its 1 ohm and
 * 1e9 F filter is closed at dc and open far below 1 Hz, so ac and noise see the open loop.
@@ -30,7 +32,7 @@ Rtha fbsa fba 80k
 
 * copy n: noise and gain with a 1 ohm source
 Ibiasn vin ibiasn 1u
-Xen vin 0 vref fbn v1n cfnn ibiasn pbn nbn ldo_ea
+Xen vin 0 vref fbn v1n cfnn ibiasn pbn nbn ssr ldo_ea
 Cln v1n 0 3p
 Ben en 0 V = 0.1*tanh(20*(v(v1n)-v(vt)))
 Rsn en fn 1
@@ -41,7 +43,7 @@ Rthn fbsn fbn 1
 
 * copy r: output resistance and capacitance at v1
 Ibiasr vin ibiasr 1u
-Xer vin 0 vref fbr v1r cfnr ibiasr pbr nbr ldo_ea
+Xer vin 0 vref fbr v1r cfnr ibiasr pbr nbr ssr ldo_ea
 Clr v1r 0 3p
 Ber er 0 V = 0.1*tanh(20*(v(v1r)-v(vt)))
 Rsr er fr 1
@@ -52,7 +54,7 @@ Iv1r 0 v1r dc 0 ac 1
 
 * copy c: cfn node with v1 held at v1t and fb at vref
 Ibiasc vin ibiasc 1u
-Xec vin 0 vref vref v1c cfnc ibiasc pbc nbc ldo_ea
+Xec vin 0 vref vref v1c cfnc ibiasc pbc nbc ssr ldo_ea
 Vfix v1c vt 0
 Icfn 0 cfnc dc 0 ac 1
 

@@ -9,7 +9,9 @@ Vmeas vin vina 0
 * 1 uA bias with real compliance, so it gives nothing at vin = 0 instead of forcing 1 uA
 Bibias vina ibias I = 1u*max(0, 1 - exp(-(v(vina)-v(ibias))/0.04))
 Vref vref 0 0.4
-Xea vina 0 vref fb v1 cfn ibias pb nb ldo_ea
+* soft-start input at the top of its ramp, above vref
+VSSR ssr 0 1.0
+Xea vina 0 vref fb v1 cfn ibias pb nb ssr ldo_ea
 Cl v1 0 3p
 * next-stage loads on nb and pb
 Xnl nbl nb 0 0 sg13_hv_nmos w=4u l=2u ng=4

@@ -21,7 +21,7 @@ VMID vmid 0 0.6
 CEA v1 0 100f
 XDRV vin1 0 v1 vg PB NB pd ldo_drv
 XSNS vin1 vg buf ldo_sense
-XPASS vin1 0 vg vout NB pd ldo_pass
+XPASS vin1 0 vg vout NB pd vin1 ldo_pass
 XBUF vin1 0 buf cxc PB ldo_buf
 VO vout 0 1.2
 .control

@@ -17,7 +17,7 @@ V1S v1s 0 0.6
 VV1 v1s v1 0
 XDRV vin1 0 v1 vg PB NB pd ldo_drv
 XSNS vin1 vg buf ldo_sense
-XPASS vin1 0 vg vout NB pd ldo_pass
+XPASS vin1 0 vg vout NB pd vin1 ldo_pass
 XBUF vin1 0 buf cxc PB ldo_buf
 VO vout 0 1.2
 IVG 0 vg 0
@@ -26,12 +26,12 @@ VIN2 vin2 0 {vdd}
 ICL 0 v1c 0
 XDRV2 vin2 0 v1c vgc PB NB pdc ldo_drv
 XSNS2 vin2 vgc bufc ldo_sense
-XPASS2 vin2 0 vgc voutc NB pdc ldo_pass
+XPASS2 vin2 0 vgc voutc NB pdc vin2 ldo_pass
 XBUF2 vin2 0 bufc cxc2 PB ldo_buf
 VOC voutc 0 1.2
 * copy 3: mp held off, with the bleeder beside it
 VIN3 vin3 0 {vdd}
-XPASS3 vin3 0 vin3 voff NB 0 ldo_pass
+XPASS3 vin3 0 vin3 voff NB 0 vin3 ldo_pass
 VOFF voff 0 1.2
 .control
 set num_threads=1

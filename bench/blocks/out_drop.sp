@@ -16,7 +16,7 @@ VIN1 vin1 0 {vdrop}
 IEA v1 0 2u
 XDRV vin1 0 v1 vg PB NB pd ldo_drv
 XSNS vin1 vg buf ldo_sense
-XPASS vin1 0 vg vout NB pd ldo_pass
+XPASS vin1 0 vg vout NB pd vin1 ldo_pass
 XBUF vin1 0 buf cxc PB ldo_buf
 * the divider's 4 uA is inside the margin
 ILOAD vout 0 50m

@@ -11,7 +11,9 @@ vnl nbl 0 0.6
 xpl pbl pb vin vin sg13_hv_pmos w=8u l=2u ng=4
 vpl pbl 0 0.6
 
-xea vin 0 vref fb v1 cfn ibias pb nb ldo_ea
+* soft-start input at the top of its ramp, above vref
+VSSR ssr 0 1.0
+xea vin 0 vref fb v1 cfn ibias pb nb ssr ldo_ea
 cl v1 0 3p
 
 * slow servo on fb sets v1 to the target

@@ -10,7 +10,11 @@ VT0 t0 0 0
 VT1 t1 0 0
 VT2 t2 0 0
 VT3 t3 0 0
-XD vin 0 vout fb t0 t1 t2 t3 t4 ldo_div
+* pull-down bias, one nb unit from its own supply
+VNB vnb 0 @VDD@
+INB vnb nb 1u
+XNBD nb nb 0 0 sg13_hv_nmos w=1u l=2u ng=1
+XD vin 0 vout fb t0 t1 t2 t3 t4 nb ldo_div
 IFB 0 fb DC 0
 .control
 set num_threads=1

@@ -4,7 +4,9 @@
 VREF vref 0 0.4
 VIN vin 0 DC @VDD@ AC 0
 IB vin ib 1u
-XEA vin 0 vref fb v1 cfn ib pb nb ldo_ea
+* soft-start input at the top of its ramp, above vref
+VSSR ssr 0 1.0
+XEA vin 0 vref fb v1 cfn ib pb nb ssr ldo_ea
 VFB fb 0 DC 0.4 AC 0
 IINJ 0 cfn DC 0 AC 0
 * v1 held through rl, which is raised to 100 kohm for the noise run

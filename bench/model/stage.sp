@@ -6,21 +6,23 @@ VREF vref 0 0.4
 
 * bias from the amplifier, its output held
 IB vin ib 1u
-XEA vin 0 vref vref v1e cfne ib PB NB ldo_ea
+* soft-start input at the top of its ramp, above vref
+VSSR ssr 0 1.0
+XEA vin 0 vref vref v1e cfne ib PB NB ssr ldo_ea
 VV1E v1e 0 @V1OP@
 
 * copy a: driver with vg held, its pull-down gate on a pass device that is off
 VV1A v1a 0 DC @V1OP@ AC 0
 XDA vin 0 v1a vga PB NB pda ldo_drv
 VVGA vga 0 DC @VGOP@ AC 0
-XPA vin 0 vin voa NB pda ldo_pass
+XPA vin 0 vin voa NB pda vin ldo_pass
 VOA voa 0 1.2
 
 * copy c: pass device, sense and buffer with vg held; vprb reads the ms1 current
 VVGC vgc 0 DC @VGOP@ AC 0
 VPRB vgc vgs 0
 XSC vin vgs bufc ldo_sense
-XPC vin 0 vgc voc NB pdc ldo_pass
+XPC vin 0 vgc voc NB pdc vin ldo_pass
 VPDC pdc 0 DC 0 AC 0
 VOC voc 0 DC 1.2 AC 0
 XBC vin 0 bufc cxcc PB ldo_buf
