@@ -47,6 +47,6 @@ dc temp -40 200 5
 meas dc hot_off_max max v(hot2)
 tran 0.2u 300u
 meas tran hot_max_powerup max v(hot3)
-meas tran vptat_end find v(xtsd3.g) at=300u
+meas tran g_end_v find v(xtsd3.g) at=300u
 .endc
 .end
