@@ -10,6 +10,7 @@ XCAPS VOUT BUF CXC CFN V1A VSS                      ldo_caps
 XSS   VINA VSS IBIAS PB NB FBD SS PD VG ON HOT      ldo_ss
 XREV  VINP VSS VG VOUTP NB VW                       ldo_rev
 RONTMP VINA ON 1k
+XTSD  VINA VSS PB NB VG HOT                         ldo_tsd
 XWIRE VIN VINA VINP VOUT VOUTP VG V1A FBA CFN BUF CXC VSS ldo_wireload
 .ends ldo_core
 
