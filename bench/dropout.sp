@@ -5,8 +5,8 @@
 * supply levels fixed at every corner, not vdd
 .param vhi={1.8+0} vlo={1.4+0}
 VSUP VS 0 PWL(0 0 10u 0 110u {vhi} 1.5m {vhi} 1.6m {vlo})
-XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_fixture code=16 cout=4.7u
-XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_top
+XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code=16 cout=4.7u
+XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_top
 * load ramps in before vin falls
 ILOAD VOUT 0 PWL(0 0 300u 0 400u 50m)
 .control

@@ -1,5 +1,5 @@
-* ldo_fixture: supply, reference, bias, trim pins and output capacitor around ldo_top
-.subckt ldo_fixture VS VIN VSS VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 code=16 cout=4.7u
+* ldo_fixture: supply, reference, bias, trim and enable pins and output capacitor around ldo_top
+.subckt ldo_fixture VS VIN VSS VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN code=16 cout=4.7u
 
 * supply impedance and input capacitor
 RSUP VS VIN 0.1
@@ -29,6 +29,10 @@ RT1 T1S TRIM1 1k
 RT2 T2S TRIM2 1k
 RT3 T3S TRIM3 1k
 RT4 T4S TRIM4 1k
+
+* enable pin at vin through 1 kohm
+EEN ENS VSS VIN VSS 1
+REN ENS EN 1k
 
 * low-esr ceramic output capacitor
 COUT VOUT VCE {cout}

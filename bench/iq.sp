@@ -3,8 +3,8 @@
 .include $ROOT/circuit/wireload.sp
 .include $ROOT/bench/fixture.sp
 VSUP VS 0 PWL(0 0 10u 0 110u {vdd})
-XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_fixture code=16 cout=4.7u
-XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_top
+XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code=16 cout=4.7u
+XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_top
 .control
 set num_threads=1
 tran 0.5u 8m 0 5u

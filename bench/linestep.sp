@@ -7,8 +7,8 @@
 * the first edge waits until 1.5 ms because at no load the start-up overshoot bleeds away with a
 * time constant of about 0.2 ms, and the edge is referred to vout settled before it
 VSUP VS 0 PWL(0 0 10u 0 110u {vlo} 1.5m {vlo} 1.51m {vhi} 1.8m {vhi} 1.81m {vlo})
-XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_fixture code=16 cout={cout}
-XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_top
+XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code=16 cout={cout}
+XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_top
 * load ramps in after power-up, so vout is never pulled below ground
 ILOAD VOUT 0 PWL(0 0 200u 0 300u {iload})
 .control

@@ -4,8 +4,8 @@
 .include $ROOT/bench/fixture.sp
 * ac 1 only because .noise needs an ac value on its input source, it adds no noise
 VSUP VS 0 DC {vdd} AC 1
-XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_fixture code=16 cout={cout}
-XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_top
+XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code=16 cout={cout}
+XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_top
 ILOAD VOUT 0 10m
 .control
 set num_threads=1

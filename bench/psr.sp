@@ -5,8 +5,8 @@
 * supply fixed at every corner, not vdd
 .param vps={1.8+0}
 VSUP VS 0 DC {vps} AC 1
-XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_fixture code=16 cout={cout}
-XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_top
+XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code=16 cout={cout}
+XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_top
 ILOAD VOUT 0 50m
 .control
 set num_threads=1

@@ -3,8 +3,8 @@
 .include $ROOT/circuit/wireload.sp
 .include $ROOT/bench/fixture.sp
 VSUP VS 0 DC {vdd}
-XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_fixture code=16 cout={cout}
-XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 FBD FBA V1A V1D ldo_core
+XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code=16 cout={cout}
+XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN FBD FBA V1A V1D ldo_core
 * break at fb, divider side fbd, amplifier side fba
 VPFB FBA FBD DC 0 AC 0
 IPFB 0 FBD DC 0 AC 0

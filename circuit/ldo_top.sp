@@ -1,5 +1,5 @@
 * ldo_top: the regulator; ldo_core brings fb and v1 out as pairs so that the loop can be broken
-.subckt ldo_core VIN VSS VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 FBD FBA V1A V1D
+.subckt ldo_core VIN VSS VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN FBD FBA V1A V1D
 XEA   VINA VSS VREF FBA V1A CFN IBIAS PB NB          ldo_ea
 XDIV  VINA VSS VOUT FBD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ldo_div
 XDRV  VINA VSS V1D VG PB NB PD                      ldo_drv
@@ -10,6 +10,6 @@ XCAPS VOUT BUF CXC CFN V1A VSS                      ldo_caps
 XWIRE VIN VINA VINP VOUT VOUTP VG V1A FBA CFN BUF CXC VSS ldo_wireload
 .ends ldo_core
 
-.subckt ldo_top VIN VSS VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-XCORE VIN VSS VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 FB FB V1 V1 ldo_core
+.subckt ldo_top VIN VSS VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN
+XCORE VIN VSS VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN FB FB V1 V1 ldo_core
 .ends ldo_top

@@ -250,15 +250,18 @@ def fit_blocks(folder, figures, vdd, temp):
 
 
 def model_netlist(params):
-    """The model card and the ldo_top and ldo_core wrappers that the benches instantiate."""
+    """The model card and the ldo_top and ldo_core wrappers that the benches instantiate.
+
+    The model has no enable, so the wrappers take the EN pin and leave it unconnected.
+    """
     card = " ".join(f"{k}={v:.6g}" for k, v in sorted(params.items()))
     return "\n".join([
         f".model gloam_fit gloam_ldo {card}",
-        ".subckt ldo_top VIN VSS VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4",
+        ".subckt ldo_top VIN VSS VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN",
         "NLDO VIN VSS VOUT VREF FB FB V1 V1 gloam_fit",
         "RIB IBIAS VSS 600k",
         ".ends ldo_top",
-        ".subckt ldo_core VIN VSS VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 FBD FBA V1A V1D",
+        ".subckt ldo_core VIN VSS VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN FBD FBA V1A V1D",
         "NLDO VIN VSS VOUT VREF FBD FBA V1A V1D gloam_fit",
         "RIB IBIAS VSS 600k",
         ".ends ldo_core",

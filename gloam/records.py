@@ -151,8 +151,8 @@ def psr_transistors(name, records=RECORDS):
 NOISE = """
 * ac 1 only because .noise needs an ac value on its input source
 VSUP VS 0 DC {vdd} AC 1
-XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_fixture code=16 cout={cout}
-XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_top
+XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code=16 cout={cout}
+XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_top
 ILOAD VOUT 0 10m
 .control
 set num_threads=1
@@ -182,8 +182,8 @@ def rms(freq, density, low, high):
 
 LINE = """
 VSUP VS 0 DC 3.3
-XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_fixture code=16 cout={cout}
-XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_top
+XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code=16 cout={cout}
+XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_top
 ILOAD VOUT 0 DC 0
 .control
 set num_threads=1
@@ -215,8 +215,8 @@ def line(run, folder):
 
 LOAD = """
 VSUP VS 0 DC 1.8
-XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_fixture code=16 cout={cout}
-XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_top
+XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code=16 cout={cout}
+XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_top
 ILOAD VOUT 0 DC 0
 .control
 set num_threads=1
@@ -246,8 +246,8 @@ def load(run, folder):
 
 OP = """
 VSUP VS 0 DC 1.8
-XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_fixture code=16 cout={cout}
-XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_top
+XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code=16 cout={cout}
+XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_top
 ILOAD VOUT 0 DC 0
 .control
 set num_threads=1

@@ -5,8 +5,8 @@
 .include @ROOT@/circuit/wireload.sp
 .include @ROOT@/bench/fixture.sp
 VSUP VS 0 DC @VDD@
-XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_fixture code=16 cout=4.7u
-XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_top
+XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code=16 cout=4.7u
+XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_top
 ILOAD VOUT 0 DC 0.5m
 .control
 set num_threads=1
