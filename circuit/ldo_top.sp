@@ -7,6 +7,7 @@ XSNS  VINP VG BUF                                   ldo_sense
 XPASS VINP VSS VG VOUTP NB PD                       ldo_pass
 XBUF  VINA VSS BUF CXC PB                           ldo_buf
 XCAPS VOUT BUF CXC CFN V1A VSS                      ldo_caps
+XEN   VINA VSS EN IBIAS PB NB VG VOUT ON OFF         ldo_en
 XWIRE VIN VINA VINP VOUT VOUTP VG V1A FBA CFN BUF CXC VSS ldo_wireload
 .ends ldo_core
 

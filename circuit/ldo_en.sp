@@ -1,0 +1,30 @@
+* ldo_en: enable pin, bias and gate shutdown, output discharge
+.subckt ldo_en VIN VSS EN IBIAS PB NB VG VOUT ON OFF
+
+* pin pull-down, 300 um of channel with its gate on vin: <= 1 uA at 3.3 V, ~0.1 uA at 1.6 V
+* long devices are split in two or three only: stacks of ten 30 um or 10 um devices stopped
+* transients at an en edge
+XPD0 EN VIN PD1 VSS sg13_hv_nmos w=0.5u l=100u ng=1
+XPD1 PD1 VIN PD2 VSS sg13_hv_nmos w=0.5u l=100u ng=1
+XPD2 PD2 VIN VSS VSS sg13_hv_nmos w=0.5u l=100u ng=1
+
+* threshold: mn1 against a weak load, so en switches near vgs(mn1) and not at vin/2
+XMN1 X EN VSS VSS sg13_hv_nmos w=1u l=1u ng=1              $ weak inversion at the load current
+* load while enabled, ~0.1 uA at 1.8 V
+XLA0 X VSS LA1 VIN sg13_hv_pmos w=0.5u l=50u ng=1
+XLA1 LA1 VSS VIN VIN sg13_hv_pmos w=0.5u l=50u ng=1
+XLB X ON VIN VIN sg13_hv_pmos w=0.5u l=10u ng=1             $ 10 x the load while disabled: the hysteresis
+
+* logic on vin
+XI1P ON X VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
+XI1N ON X VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+XI2P OFF ON VIN VIN sg13_hv_pmos w=1u l=4u ng=1             $ long: the discharge switch turns on softly
+XI2N OFF ON VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+
+* shutdown
+XSIB IBIAS OFF VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XSNB NB OFF VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XSPB PB ON VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
+XSVG VG ON VIN VIN sg13_hv_pmos w=1u l=1u ng=1              $ vg to vin, mp off; small, as vg is loop load
+XSDO VOUT OFF VSS VSS sg13_hv_nmos w=40u l=0.6u ng=4        $ ~100 ohm at 0.1 V, vin 1.6 V: 22 uF to 0.1 V in < 10 ms
+.ends ldo_en
