@@ -2,18 +2,25 @@
 .subckt ldo_en VIN VSS EN IBIAS PB NB VG VOUT ON OFF
 
 * pin pull-down, 300 um of channel with its gate on vin: <= 1 uA at 3.3 V, ~0.1 uA at 1.6 V
-* long devices are split in two or three only: stacks of ten 30 um or 10 um devices stopped
-* transients at an en edge
+* three devices: one of 300 um, or ten of 30 um, stopped the transient on an en edge
 XPD0 EN VIN PD1 VSS sg13_hv_nmos w=0.5u l=100u ng=1
 XPD1 PD1 VIN PD2 VSS sg13_hv_nmos w=0.5u l=100u ng=1
 XPD2 PD2 VIN VSS VSS sg13_hv_nmos w=0.5u l=100u ng=1
 
 * threshold: mn1 against a weak load, so en switches near vgs(mn1) and not at vin/2
 XMN1 X EN VSS VSS sg13_hv_nmos w=1u l=1u ng=1              $ weak inversion at the load current
-* load while enabled, ~0.1 uA at 1.8 V
-XLA0 X VSS LA1 VIN sg13_hv_pmos w=0.5u l=50u ng=1
-XLA1 LA1 VSS VIN VIN sg13_hv_pmos w=0.5u l=50u ng=1
-XLB X ON VIN VIN sg13_hv_pmos w=0.5u l=10u ng=1             $ 10 x the load while disabled: the hysteresis
+* load while enabled, ten units in series: ~0.1 uA at 1.8 V
+XLA0 X VSS LA1 VIN sg13_hv_pmos w=0.5u l=10u ng=1
+XLA1 LA1 VSS LA2 VIN sg13_hv_pmos w=0.5u l=10u ng=1
+XLA2 LA2 VSS LA3 VIN sg13_hv_pmos w=0.5u l=10u ng=1
+XLA3 LA3 VSS LA4 VIN sg13_hv_pmos w=0.5u l=10u ng=1
+XLA4 LA4 VSS LA5 VIN sg13_hv_pmos w=0.5u l=10u ng=1
+XLA5 LA5 VSS LA6 VIN sg13_hv_pmos w=0.5u l=10u ng=1
+XLA6 LA6 VSS LA7 VIN sg13_hv_pmos w=0.5u l=10u ng=1
+XLA7 LA7 VSS LA8 VIN sg13_hv_pmos w=0.5u l=10u ng=1
+XLA8 LA8 VSS LA9 VIN sg13_hv_pmos w=0.5u l=10u ng=1
+XLA9 LA9 VSS VIN VIN sg13_hv_pmos w=0.5u l=10u ng=1
+XLB X ON VIN VIN sg13_hv_pmos w=0.5u l=10u ng=1             $ one unit, 10 x the load while disabled: the hysteresis
 
 * logic on vin
 XI1P ON X VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
