@@ -22,7 +22,7 @@ foreach t 16 24 33
   alter VB dc=$&v
 
   * thresholds where on crosses vin/2
-  tran 1u 2m
+  tran 1u 2m 0 1u
   let half = v/2
   meas tran rise find v(en) when v(on)=$&half rise=1
   meas tran fall find v(en) when v(on)=$&half fall=1
