@@ -5,10 +5,10 @@
 * supply levels fixed at every corner, not vdd
 .param vhi={1.8+0}
 VSUP VS 0 PWL(0 0 10u 0 110u {vhi} 2m {vhi} 2.001m 0)
-XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_fixture code=16 cout={cout}
+XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code=16 cout={cout}
 * the macro's own vin current, positive into the pin
 VMI VIN VINM 0
-XDUT VINM 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_top
+XDUT VINM 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_top
 .control
 set num_threads=1
 tran 0.5u 2.3m 0 1u

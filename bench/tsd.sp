@@ -4,8 +4,8 @@
 .include $ROOT/bench/fixture.sp
 .param cout=4.7u iload=1m
 VSUP VS 0 {vdd}
-XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_fixture code=16 cout={cout}
-XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 ldo_top
+XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code=16 cout={cout}
+XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_top
 RLOAD VOUT 0 {iload > 0 ? 1.2/iload : 1e12}
 
 * the transients start tripped; .ic holds the comparator's logic only for their operating point

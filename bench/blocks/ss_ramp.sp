@@ -8,11 +8,13 @@ IB vin ib 1u
 XPBD PB PB vin vin sg13_hv_pmos w=2u l=2u ng=1
 IPB PB 0 1u
 VFB fb 0 0.02
-VOFF off 0 PWL(0 {vdd} 10u {vdd} 10.1u 0)
+XNBD NB NB 0 0 sg13_hv_nmos w=1u l=2u ng=1
+INB vin NB 1u
+VON on 0 PWL(0 0 10u 0 10.1u {vdd})
 VHOT hot 0 0
 XPDD pd pd 0 0 sg13_hv_nmos w=1u l=2u ng=1
 IPD vin pd 2u
-XSS vin 0 ib PB fb ss pd vg off hot ldo_ss
+XSS vin 0 ib PB NB fb ss pd vg on hot ldo_ss
 RVG vin vg 1meg
 .control
 set num_threads=1
