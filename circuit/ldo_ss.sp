@@ -47,6 +47,9 @@ XMD5 DS5 IBIAS DS6 VSS sg13_hv_nmos w=0.5u l=2u ng=1
 XMD6 DS6 IBIAS DS7 VSS sg13_hv_nmos w=0.5u l=2u ng=1
 XMD7 DS7 IBIAS VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
 XMDR DLY ON VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1           $ held while disabled
+XMDH DLY HOTB VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1         $ and while tripped
+XIHP HOTB HOT VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
+XIHN HOTB HOT VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XIRP RSTB DLY VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XIRN RSTB DLY VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XIDP RST RSTB VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
@@ -57,7 +60,6 @@ XMVG VG RSTB VIN VIN sg13_hv_pmos w=80u l=0.5u ng=8        $ beats m7b while the
 
 * ss follows fb while held, disabled or tripped, so a restart ramps from where vout is
 XSWE SS RST FB VSS sg13_hv_nmos w=1u l=0.6u ng=1
-XSWT SS HOT FB VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
 * output pull-down held off while the ramp is low
 XMHL HL PB VIN VIN sg13_hv_pmos w=0.5u l=20u ng=1           $ ~1/40 of a pb unit
