@@ -3,7 +3,7 @@
 .include $ROOT/circuit/wireload.sp
 .include $ROOT/bench/fixture.sp
 * supply levels fixed at every corner, not vdd
-.param vhi={1.8+0}
+.param vhi={1.8+0} cout=22u
 VSUP VS 0 PWL(0 0 10u 0 110u {vhi} 2m {vhi} 2.001m 0)
 XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code=16 cout={cout}
 * the macro's own vin current, positive into the pin

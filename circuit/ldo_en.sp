@@ -2,7 +2,6 @@
 .subckt ldo_en VIN VSS EN IBIAS PB NB VG VOUT ON OFF
 
 * pin pull-down, 300 um of channel with its gate on vin: <= 1 uA at 3.3 V, ~0.1 uA at 1.6 V
-* three devices: one of 300 um, or ten of 30 um, stopped the transient on an en edge
 XPD0 EN VIN PD1 VSS sg13_hv_nmos w=0.5u l=100u ng=1
 XPD1 PD1 VIN PD2 VSS sg13_hv_nmos w=0.5u l=100u ng=1
 XPD2 PD2 VIN VSS VSS sg13_hv_nmos w=0.5u l=100u ng=1
@@ -21,6 +20,7 @@ XLA7 LA7 VSS LA8 VIN sg13_hv_pmos w=0.5u l=10u ng=1
 XLA8 LA8 VSS LA9 VIN sg13_hv_pmos w=0.5u l=10u ng=1
 XLA9 LA9 VSS VIN VIN sg13_hv_pmos w=0.5u l=10u ng=1
 XLB X ON VIN VIN sg13_hv_pmos w=0.5u l=10u ng=1             $ one unit, 10 x the load while disabled: the hysteresis
+XCX X VSS cap_cmim w=8u l=8u                                $ 0.1 pf: the flip takes ~0.2 us, not a step
 
 * logic on vin
 XI1P ON X VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1

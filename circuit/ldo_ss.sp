@@ -46,12 +46,27 @@ XMD4 DS4 IBIAS DS5 VSS sg13_hv_nmos w=0.5u l=2u ng=1
 XMD5 DS5 IBIAS DS6 VSS sg13_hv_nmos w=0.5u l=2u ng=1
 XMD6 DS6 IBIAS DS7 VSS sg13_hv_nmos w=0.5u l=2u ng=1
 XMD7 DS7 IBIAS VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
-XMDR DLY ON VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1           $ held while disabled
-XMDH DLY HOTB VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1         $ and while tripped
+XMDH DLY HOTB VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1         $ held while tripped
+
+* trip deglitch, ~15 us at 1.8 V: hot pulses for a few us when vin steps back up from 1.0 V
 XIHP HOTB HOT VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
-XIHN HOTB HOT VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-XIRP RSTB DLY VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
+XIHN HOTB HOT HS1 VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XIH1 HS1 IBIAS HS2 VSS sg13_hv_nmos w=0.5u l=2u ng=1           $ two half fingers, ~60 nA
+XIH2 HS2 IBIAS VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
+XCHT HOTB VSS cap_cmim w=26u l=26u                           $ 1 pf
+
+* reset while the timer runs, while disabled and ~7 us after en rises
+* once vin is up the bias starts within ~2 us, so an en edge needs only a short hold and the
+* load does not drain the output while the ramp waits
+XIOP ONB ON VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
+XION ONB ON OS1 VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XIO1 OS1 IBIAS OS2 VSS sg13_hv_nmos w=0.5u l=2u ng=1          $ two half fingers, ~60 nA
+XIO2 OS2 IBIAS VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
+XCON ONB VSS cap_cmim w=18u l=18u                            $ 0.5 pf: onb crosses vin/2 ~7 us after en
+XIRP RSTB DLY RQ VIN sg13_hv_pmos w=1u l=0.5u ng=1
+XIRQ RQ ONB VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XIRN RSTB DLY VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XIRM RSTB ONB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XIDP RST RSTB VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XIDN RST RSTB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 

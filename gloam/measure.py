@@ -9,6 +9,11 @@ figures that the specification judges:
 - loadstep: the largest excursion of VOUT from the settled value at the load that each step leaves
   (dv_mv): up-steps are measured from VOUT just before the first up-step, releases from VOUT just
   before the first release.
+- softstart: VOUT 10 to 90 % of its value at t_read after the soft start begins (rise_ms), the
+  largest current from VIN above the load's during it (inrush_ma), the largest fall of VOUT below
+  its own running peak before t_read (fall_mv: zero for a monotonic rise), its rise above the value
+  at t_read (overshoot_mv), and, for each restart edge (EN back high, VIN back up), how far VOUT
+  falls below its value at that edge (dip_mv).
 - linestep: the largest excursion of VOUT on the rising and on the falling VIN edge, each referred to
   VOUT just before its edge (line_up_mv, line_down_mv), and the larger of the two (linestep_dv_mv).
 """
@@ -82,6 +87,38 @@ def loadstep(t, vout, ups, downs, pre=1e-6):
     return worst, detail
 
 
+def crossing(t, v, level, after):
+    """First time after `after` at which v rises through `level`, interpolated."""
+    k0 = int(np.searchsorted(t, after))
+    for k in range(max(k0, 1), len(t)):
+        if v[k - 1] < level <= v[k]:
+            return float(t[k - 1] + (level - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1]))
+    raise MeasureError(f"VOUT never rises through {level:.4f} V after {after:g} s")
+
+
+def softstart(t, vout, iover, t_start, t_read, restarts, window=1.4e-3):
+    """Figures of a soft start from t_start, read at t_read, and of the restarts after it."""
+    vfin = value_at(t, vout, t_read)
+    ramp = (t >= t_start) & (t <= t_read)
+    t10 = crossing(t, vout, 0.1 * vfin, t_start)
+    t90 = crossing(t, vout, 0.9 * vfin, t10)
+    peak = np.maximum.accumulate(vout[ramp])
+    out = {
+        "vout_ss_v": vfin,
+        "rise_ms": (t90 - t10) * 1e3,
+        "inrush_ma": float(np.max(iover[ramp])) * 1e3,
+        "fall_mv": float(np.max(peak - vout[ramp])) * 1e3,
+        "overshoot_mv": max(0.0, float(np.max(vout[ramp])) - vfin) * 1e3,
+    }
+    dips = []
+    for te in restarts:
+        if te + window > t[-1]:
+            raise MeasureError(f"restart at {te:g} s: the record ends before {te + window:g} s")
+        after = (t >= te) & (t <= te + window)
+        dips.append((te, max(0.0, value_at(t, vout, te) - float(np.min(vout[after]))) * 1e3))
+    return out, dips
+
+
 def linestep(t, vout, t_up, t_down, pre=1e-6):
     """Largest excursions of VOUT, in mV, after the rising VIN edge at t_up and the falling one at t_down.
 
@@ -121,6 +158,11 @@ def main(argv):
     li.add_argument("file")
     li.add_argument("--up", required=True, help="start of the rising VIN edge, e.g. 600u")
     li.add_argument("--down", required=True, help="start of the falling VIN edge, e.g. 900u")
+    ss = sub.add_parser("softstart")
+    ss.add_argument("file")
+    ss.add_argument("--start", required=True, help="time at which the soft start begins, e.g. 300u")
+    ss.add_argument("--read", required=True, help="time at which VOUT is final, e.g. 2.45m")
+    ss.add_argument("--restart", required=True, help="restart edges, e.g. 2.601m,4.552m")
     a = p.parse_args(argv)
     path = in_run_folder(a.file)
     try:
@@ -129,6 +171,14 @@ def main(argv):
             r = startup(t, vout, _times(a.settled)[0], _times(a.read)[0])
             for k in ("vout_err_mv", "overshoot_mv", "t_settle_us"):
                 print(f"{k} = {r[k]:.4f}")
+        elif a.what == "softstart":
+            t, (vout, iover) = read_wave(path, 2)
+            r, dips = softstart(t, vout, iover, _times(a.start)[0], _times(a.read)[0], _times(a.restart))
+            for k in ("vout_ss_v", "rise_ms", "inrush_ma", "fall_mv", "overshoot_mv"):
+                print(f"{k} = {r[k]:.4f}")
+            for te, dip in dips:
+                print(f"dip_{te * 1e6:.0f}us_mv = {dip:.4f}")
+            print(f"dip_mv = {max(d for _, d in dips):.4f}")
         elif a.what == "linestep":
             t, (vout, _vin) = read_wave(path, 2)
             up, down = linestep(t, vout, _times(a.up)[0], _times(a.down)[0])
