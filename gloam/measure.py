@@ -163,6 +163,7 @@ def main(argv):
     ss.add_argument("--start", required=True, help="time at which the soft start begins, e.g. 300u")
     ss.add_argument("--read", required=True, help="time at which VOUT is final, e.g. 2.45m")
     ss.add_argument("--restart", required=True, help="restart edges, e.g. 2.601m,4.552m")
+    ss.add_argument("--window", default="1.4m", help="how long after each restart to look, e.g. 0.8m")
     a = p.parse_args(argv)
     path = in_run_folder(a.file)
     try:
@@ -173,7 +174,8 @@ def main(argv):
                 print(f"{k} = {r[k]:.4f}")
         elif a.what == "softstart":
             t, (vout, iover) = read_wave(path, 2)
-            r, dips = softstart(t, vout, iover, _times(a.start)[0], _times(a.read)[0], _times(a.restart))
+            r, dips = softstart(t, vout, iover, _times(a.start)[0], _times(a.read)[0], _times(a.restart),
+                                _times(a.window)[0])
             for k in ("vout_ss_v", "rise_ms", "inrush_ma", "fall_mv", "overshoot_mv"):
                 print(f"{k} = {r[k]:.4f}")
             for te, dip in dips:
