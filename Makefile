@@ -7,7 +7,7 @@ CELLS ?=
 F ?=
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: sim check test layout rules signoff bench block crossings plan datasheet clean
+.PHONY: sim check test layout rules signoff bench block crossings crossings-modes plan datasheet clean
 
 # the main job: power-up at the typical corner
 sim: layout
@@ -41,6 +41,9 @@ block:
 # outside CI
 crossings: layout
 	bench/crossings
+
+crossings-modes: layout
+	bench/crossings_modes
 
 plan: layout
 	python3 layout/plan.py --png doc/core.png
