@@ -9,7 +9,7 @@ RLOAD VOUT 0 1.2k
 
 .control
 set num_threads=1
-dc temp 100 200 1
+dc temp 110 190 1
 let hn = v(xdut.xcore.hot)/v(vin)
 meas dc tsd_trip_c when hn=0.5 rise=1
 .endc

@@ -259,3 +259,74 @@ with 4.7 uF on the extracted leaves, model against transistors, unless a line sa
 42. **The line-transient row was not judged in the first full run** (run C): signoff reported it
     "not measured" because its bench fixes VIN at 1.6 and 3.3 V and never uses the corner's vdd.
     Fix: the row gives that reason, as the dropout and PSR rows do; runs L and D judge it.
+
+Modes (ldo_en, ldo_ss, ldo_tsd, ldo_rev)
+----------------------------------------
+
+Figures in this section are from the schematic of the new blocks with the five drawn leaves
+extracted, ``signoff sim signoff/ldo.toml BENCH --corner C``, unless a line names a block bench.
+
+43. **Soft start jumped at bias start** (first cut of ldo_ss, power-up, tt). The ramp left 0 V with
+    a step: while VIN ramped, the amplifier's tail node rose with it and coupled into SS through
+    M1C's gate capacitance. Fix: the ramp is held at FB for ~60 us after VIN settles, by a 1 pF
+    timer hung from VIN and discharged by ~15 nA from eight half fingers of the bias diode.
+44. **Inrush pulse as the bias started** (same run). PB dipped and I1 ran high for a few
+    microseconds, so M7B pulled VG down and Mp conducted before the ramp had begun. Fix: while the
+    soft start is held, an 80 um PMOS holds VG at VIN; it beats M7B's sink.
+45. **Ramp current spread 1.87 : 1 over the corners** with one long device mirroring IBIAS (block
+    bench ``bench/blocks/ss_ramp.sp``). Cause: a single long channel does not share the bias
+    diode's threshold. Fix: twenty half fingers of the bias diode in series, whose threshold
+    follows the diode's, and a 2 : 1 PMOS mirror; spread 1.09 : 1.
+46. **Operating point found the soft start held** (tt, the ``.op`` of the stability bench). With
+    the timer capacitor to ground the Newton solution was the reset state, and VOUT read 0.23 V
+    through ngspice's transient fallback. Fix: the capacitor hangs from VIN, so the DC solution is
+    the released state; the operating point then converged by gmin or source stepping at every
+    corner.
+47. **Operating point fell to the transient fallback again** once ldo_rev's well switch was in
+    (floating well node VW between two off switches), and once the thermal reset was a switch from
+    SS to FB gated by HOT. Fix: 100 kohm of rppd from VW to VIN, and the thermal reset moved onto
+    the timer (a PMOS from VIN to the timer node, gated by the inverted HOT).
+48. **Reverse current 450 mA** with VIN falling 1.8 to 0 V in 1 us under a charged 22 uF (tt, the
+    landed design). Cause: the loop had already pulled VG to 0.10 V, so Mp conducted backwards.
+    First fix, a comparator that lifts VG once VOUT exceeds VIN: the channel turned off, but the
+    drain-to-well junction of Mp then carried a sustained 72 mA. Fix: the pass well moves to the
+    higher of VIN and VOUT through two 20 um switches (ldo_rev), peak 24 mA at tt.
+49. **Gate-lift transistor forward-biased** (first cut of ldo_rev): its well was on VOUT, so in
+    normal operation, with VG above VOUT, its drain-to-well junction conducted. Fix: its well is on
+    VIN.
+50. **A charged output fell 98 mV after EN returned** (softstart bench, tt, 50 mA, 22 uF, EN low
+    for 100 us). Cause: an EN edge started the 60 us power-up timer, and the load drained the
+    output while VG was held at VIN. Second attempt, no hold on an EN edge: the driver started
+    with V1 low, VG fell to 0.82 V within 1.4 us, 77 mA flowed and the transient stopped
+    ("timestep too small") at 4.7 uF, no load. Third attempt: a 7 us hold after EN rises (a 0.5 pF
+    node discharged by ~60 nA of the bias), since the bias settles within 2 us once VIN is up. The
+    fall is 0.16 mV at no load and 9 to 37 mV at 10 and 50 mA over the corners; the rest is the
+    loop's recovery from V1's high clamp, as after a load step, and stays listed in
+    ``signoff/pending``.
+51. **Transient stopped as EN fell** (softstart bench, ff_hot, 50 mA, 22 uF, "timestep too small"
+    at EN 0.75 V). Cause: the enable comparator's positive feedback flipped node X with almost no
+    capacitance on it. Fix: 0.1 pF (cap_cmim) on X; the flip takes ~0.2 us.
+52. **Brown-out at 3.3 V read as a power-up** (softstart bench, ff_hot, VIN 3.3 to 1.0 V for 50 us).
+    The thermal comparator's output pulsed high for 5 to 8 us as VIN stepped back, which set the
+    timer to VIN; a deglitch on HOT (1 pF discharged by ~60 nA, ~15 us at 1.8 V) removed the pulse.
+    The 2.3 V step itself still charges the timer through its 1 pF, so the ramp restarts from FB
+    after a hold of ~100 us, and the output falls 3.7 to 12 mV at no load and 76 to 587 mV at 10
+    and 50 mA before the ramp takes it back. Listed in ``signoff/pending``.
+53. **Transient stopped on an EN edge** (enable bench, first cuts of the pin pull-down). A single
+    300 um long device, or ten of 30 um, stopped the transient; three devices of 100 um in series
+    run. A first VG shutdown switch of w = 4 um stopped the ss_cold run; w = 1 um, l = 1 um runs. A
+    0 V ammeter in the VIN lead stopped the tt power-up, so the bench computes the pin current from
+    the supply's less the fixture's input capacitor and bias source.
+54. **Thermal trip above 200 C** (first sizes of ldo_tsd, tt), then a hysteresis of 11 C and a
+    window off centre. A PTAT drop made by a PB current straight into rppd was rejected, because
+    the bias cell's 3 % mismatch alone moves the trip by ~5 C. The bias-off detector's pull-up was
+    too strong, and HOT stood at 0.22 V during power-up. Fix: the PTAT drop comes from a
+    delta-VGS cell (1 : 8 NMOS pair with rppd degeneration) into a long rppd below VIN, read by a
+    weak-inversion PMOS against ~1/8 uA; the hysteresis adds a share of the cell's current while
+    tripped. The trip then lies at 139, 157 and 171 C (ff_hot, tt, ss_cold) with 26 to 29 C of
+    hysteresis (tsd bench).
+55. **Open trim pin read with a wrong operating point** (first cut of bench/trim_open.sp, ff_hot).
+    A 1e15 ohm series resistor for the open pin sent the operating point to ngspice's transient
+    fallback (VOUT 0.17 V), and a DC sweep to exactly zero conductance landed on a wrong code. Fix:
+    the pin's conductance is swept from 1 S to 1 pS, continuing from the driven solution, with a
+    nodeset of 1.2 V on VOUT.
