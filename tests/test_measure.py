@@ -117,3 +117,49 @@ def test_linestep_bad_files_and_times_fail(tmp_path, capsys):
     np.savetxt(bad, np.column_stack([t, vout, t, vin]))
     assert measure.main(["linestep", str(bad), "--up", "900u", "--down", "600u"]) == 1
     capsys.readouterr()
+
+
+def softstart_wave(fall=0.0, dip=0.0):
+    """A linear ramp from 0.3 ms over 0.75 ms to 1.2 V, an optional fall on the way up, and a dip
+    after a restart at 2 ms; the current above the load is 30 mA during the ramp."""
+    t = np.linspace(0, 3e-3, 30001)
+    v = np.clip((t - 0.3e-3) / 0.75e-3, 0, 1) * 1.2
+    v[(t > 0.6e-3) & (t <= 0.62e-3)] -= fall
+    v[(t > 2.05e-3) & (t < 2.1e-3)] -= dip
+    i = np.where((t > 0.3e-3) & (t < 1.05e-3), 0.030, 0.0)
+    return t, v, i
+
+
+def test_softstart_known_answers():
+    t, v, i = softstart_wave(fall=0.004, dip=0.007)
+    r, dips = measure.softstart(t, v, i, 0.3e-3, 1.5e-3, [2e-3], 0.5e-3)
+    assert r["rise_ms"] == pytest.approx(0.6, abs=1e-3)
+    assert r["inrush_ma"] == pytest.approx(30.0)
+    # the fall is read at the first sample after its edge, 0.1 us up the 1.6 mV/us ramp
+    assert r["fall_mv"] == pytest.approx(4.0 - 0.16, abs=1e-6)
+    assert r["overshoot_mv"] == 0.0
+    assert dips == [(2e-3, pytest.approx(7.0, abs=1e-6))]
+
+
+def test_softstart_monotonic_rise_has_no_fall_and_a_rise_above_is_no_dip():
+    t, v, i = softstart_wave(dip=-0.005)
+    r, dips = measure.softstart(t, v, i, 0.3e-3, 1.5e-3, [2e-3], 0.5e-3)
+    assert r["fall_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert dips[0][1] == 0.0
+
+
+def test_softstart_that_never_rises_or_a_short_record_fails(tmp_path, capsys):
+    t, v, i = softstart_wave()
+    with pytest.raises(measure.MeasureError):
+        measure.softstart(t, v * 0.05, i, 0.3e-3, 1.5e-3, [2e-3])
+    with pytest.raises(measure.MeasureError):
+        measure.softstart(t, v, i, 0.3e-3, 1.5e-3, [2.8e-3], 0.5e-3)
+    wave = tmp_path / "softstart.txt"
+    np.savetxt(wave, np.column_stack([t, v, t, i]))
+    args = ["softstart", str(wave), "--start", "0.3m", "--read", "1.5m", "--restart", "2m", "--window", "0.5m"]
+    assert measure.main(args) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["rise_ms"]) == pytest.approx(0.6, abs=1e-3)
+    assert float(printed["dip_mv"]) == 0.0
+    assert measure.main(args[:-2] + ["--window", "2m"]) == 1
+    capsys.readouterr()
