@@ -2,10 +2,10 @@
 .subckt ldo_drv VIN VSS V1 VG PB NB PD
 
 * main path
-XI1 A PB VIN VIN sg13_hv_pmos w=16u l=2u ng=8               $ i1 = 8 uA; n x i1 = 80 uA covers ms1 at 50 mA
+XI1 A PB VIN VIN sg13_hv_pmos w=16u l=2u ng=8               $ i1 = 8 uA; n x i1 = 208 uA for the reach
 XM6 A V1 VSS VSS sg13_hv_nmos w=2u l=1u ng=4                $ w/l 2: low gm6 and gate load on v1
-XM7A A A VSS VSS sg13_hv_nmos w=5u l=1u ng=1
-XM7B VG A VSS VSS sg13_hv_nmos w=50u l=1u ng=10             $ n = 10
+XM7A A A VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1              $ m7b's unit; short l: small gate load on a
+XM7B VG A VSS VSS sg13_hv_nmos w=26u l=0.6u ng=26           $ n = 26: reach 1.35 x the limit at 1.4 V
 XI2 VG PB VIN VIN sg13_hv_pmos w=4u l=2u ng=2               $ i2 = 2 uA keeps m7a >= 0.1 uA at no load
 
 * low clamp: holds v1 where m6l carries idl

@@ -5,6 +5,7 @@ XDIV  VINA VSS VOUT FBD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 NB ldo_div
 XDRV  VINA VSS V1D VG PB NB PD                      ldo_drv
 XSNS  VINP VG BUF                                   ldo_sense
 XPASS VINP VSS VG VOUTP NB PD VW                    ldo_pass
+XLIM  VINP VSS VG VOUTP IBIAS VW                    ldo_ilim
 XBUF  VINA VSS BUF CXC PB                           ldo_buf
 XCAPS VOUT BUF CXC CFN V1A VSS                      ldo_caps
 XEN   VINA VSS EN IBIAS PB NB VG VOUT ON OFF        ldo_en

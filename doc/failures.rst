@@ -330,3 +330,23 @@ extracted, ``signoff sim signoff/ldo.toml BENCH --corner C``, unless a line name
     fallback (VOUT 0.17 V), and a DC sweep to exactly zero conductance landed on a wrong code. Fix:
     the pin's conductance is swept from 1 S to 1 pS, continuing from the driven solution, with a
     nodeset of 1.2 V on VOUT.
+56. **The driver's reach was the current limit** (landed design: VOUT at 1.1 V at 61.1 mA at ss_cold,
+    53.3 mA in dropout at 1.4 V). A limit block alone could not raise it. Fix: N from 10 to 26
+    (M7B 26 fingers of M7A's 1 um at l = 0.6 um; a first cut of 30 x at l = 1 um had four times the
+    gate area on node A). With the limit's output cut, the driver reaches 1.41 to 1.57 x the limit
+    at 1.4 V and 1.66 to 2.71 x at the corner's VIN (ilim bench, three corners).
+57. **Limit bench stuck in DC sweeps** (first cut of bench/ilim.sp: load conductance swept at the
+    top level). The tt run had not finished its first sweep after 8 minutes, with the divider's
+    resistors warning of vmax on every iteration. Fix: VOUT is pulled down through 100 S to a
+    forcing source at 1 mV/us inside the transient; the figures agree with the finished DC sweeps
+    (86.43 against 86.41 mA at ss_cold, 107.82 against 107.82 mA at ff_hot).
+58. **Operating point with VOUT held at 1.1 V found the soft start in reset** (first cut of
+    bench/ilim_dc.sp, tt): 0.045 mA out of VOUT. The operating point fell to ngspice's transient
+    fallback, which starts the hold timer charged, so the ramp sat at FB; a nodeset on SS did not
+    change it. Fix: the bench powers up with VOUT already held and reads the limit 0.35 ms later.
+59. **Dropout read from operating points lost two of 20 samples** (bench/dropout_dc.sp, mismatch
+    at ss_cold, after the limit was in): VOUT at -0.87 V in samples 8 and 9, the operating point
+    having fallen to the transient fallback with the soft start in reset and the ideal 50 mA sink
+    pulling the output below ground. Fix: bench/dropout_limit.sp powers up under a load that is
+    50 mA above 1.1 V and a resistor below it, steps VIN to 1.4 V and back, then reads the limit
+    in the same run; the operating-point benches bench/dropout_dc.sp and bench/ilim_dc.sp are gone.

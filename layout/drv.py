@@ -27,7 +27,7 @@ def dummy(kind, w, l, net):
 
 
 def m7b(west):
-    item = mos("n", 25.0, 1.0, 5, "VG", "A", "VSS")
+    item = mos("n", 13.0, 0.6, 13, "VG", "A", "VSS")
     if not west:
         item["strips"] = item["strips"][::-1]
     return item
@@ -36,8 +36,8 @@ def m7b(west):
 # bottom to top
 ROWS = [
     # output mirror, m7a inside m7b
-    ("n", "VSS", [dummy("n", 5.0, 1.0, "VSS"), m7b(True), mos("n", 5.0, 1.0, 1, "A", "A", "VSS"),
-                  m7b(False), dummy("n", 5.0, 1.0, "VSS")]),
+    ("n", "VSS", [dummy("n", 1.0, 0.6, "VSS"), m7b(True), mos("n", 1.0, 0.6, 1, "A", "A", "VSS"),
+                  m7b(False), dummy("n", 1.0, 0.6, "VSS")]),
 
     # low-clamp follower, high-clamp sink, detector sinks and diodes
     ("n", "VSS", [
