@@ -39,3 +39,7 @@ COUT VOUT VCE {cout}
 RESR VCE VCL 5m
 LESL VCL VSS 1n
 .ends ldo_fixture
+
+* the regulating state as the first guess of every operating point: from all nodes at zero the
+* solver could stop on the soft start held or, at 0 mA, fall to its transient fallback
+.nodeset v(vout)=1.2

@@ -9,8 +9,15 @@ XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_top
 ILOAD VOUT 0 10m
 .control
 set num_threads=1
+* when newton fails, ngspice falls back to a transient from rest: 2 ms holds the soft start's
+* hold and ramp, where the default 10 us ended with the ramp still held
+optran 1 1 1 1u 2m 0
 op
 echo "vout_op_v = $&v(vout)"
+if abs(v(vout) - 1.2) > 0.05
+  echo "operating point off regulation: vout = $&v(vout)"
+  quit 1
+end
 * klu stays off because it breaks .noise
 noise v(vout) vsup dec 50 10 100k 1
 setplot noise2

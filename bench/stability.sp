@@ -15,8 +15,15 @@ IPV1 0 V1A DC 0 AC 0
 ILOAD VOUT 0 {iload}
 .control
 set num_threads=1
+* when newton fails, ngspice falls back to a transient from rest: 2 ms holds the soft start's
+* hold and ramp, where the default 10 us ended with the ramp still held
+optran 1 1 1 1u 2m 0
 op
 echo "vout_op_v = $&v(vout)"
+if abs(v(vout) - 1.2) > 0.05
+  echo "operating point off regulation: vout = $&v(vout)"
+  quit 1
+end
 echo "v1_op_v = $&v(v1a)"
 * voltage then current injection, ac1 and ac2 at fb, ac3 and ac4 at v1
 alter @vpfb[acmag] = 1

@@ -48,12 +48,8 @@ XMD6 DS6 IBIAS DS7 VSS sg13_hv_nmos w=0.5u l=2u ng=1
 XMD7 DS7 IBIAS VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
 XMDH DLY HOTB VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1         $ held while tripped
 
-* trip deglitch, ~15 us at 1.8 V: hot pulses for a few us when vin steps back up from 1.0 V
 XIHP HOTB HOT VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
-XIHN HOTB HOT HS1 VSS sg13_hv_nmos w=1u l=0.6u ng=1
-XIH1 HS1 IBIAS HS2 VSS sg13_hv_nmos w=0.5u l=2u ng=1           $ two half fingers, ~60 nA
-XIH2 HS2 IBIAS VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
-XCHT HOTB VSS cap_cmim w=26u l=26u                           $ 1 pf
+XIHN HOTB HOT VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
 * reset while the timer runs, while disabled and ~7 us after en rises
 * once vin is up the bias starts within ~2 us, so an en edge needs only a short hold and the

@@ -52,7 +52,10 @@ VSS            ground    0 V                             Ground and substrate
 VOUT           output    1.200 V, 0 to 50 mA             Regulated output; 4.7 to 22 uF to VSS off chip
 VREF           input     0.400 V                         Reference, gate input (PMOS pair)
 IBIAS          input     1 uA into the pin, about 0.6 V  Bias current, sunk by an NMOS diode to VSS
-TRIM4..TRIM0   input     VSS or VIN, static              Output trim code, TRIM4 the most significant
+TRIM4..TRIM0   input     VSS or VIN, static              Output trim code, TRIM4 the most significant;
+                                                         an open pin reads 0 (weak pull-down, tens of nA)
+EN             input     >= 1.0 V on, <= 0.4 V off        Enable; off turns the regulator and its bias
+                                                         off and discharges VOUT; an open pin reads off
 ============== ========= =============================== ==============================================
 
 Operating conditions

@@ -350,3 +350,27 @@ extracted, ``signoff sim signoff/ldo.toml BENCH --corner C``, unless a line name
     pulling the output below ground. Fix: bench/dropout_limit.sp powers up under a load that is
     50 mA above 1.1 V and a resistor below it, steps VIN to 1.4 V and back, then reads the limit
     in the same run; the operating-point benches bench/dropout_dc.sp and bench/ilim_dc.sp are gone.
+60. **The V1 loop lost its margin with N = 26** (stability bench, extracted leaves): 41.4 deg at
+    ss_cold and 1 mA, 42.7 deg at ff_hot and 10 mA, at the V1 break, with the crossover of the
+    loop through the driver and the buffer at 2 to 6 MHz. Cause: in weak inversion gm6 is
+    I6/(n Ut) with I6 ~ I1, so the driver's gain N gm6 grows with its reach N x I1. Tried on the
+    schematic driver at 0.5, 1 and 10 mA: M7A and M7B at l = 0.45 um (+2 to +4 deg), I2 raised to
+    5 uA (-1 to +1 deg), source degeneration of M6 and its replicas with 5, 10 and 15 kohm
+    (+6, +11 and +14 deg at the worst point). Fix: 10 kohm rppd units under M6, 20 under M6L and 40
+    under M6H, so the clamp and detector ratios hold (2.90 to 2.96 x I1 in ldo_drv's own run). The
+    price is V1's range: the high clamp's onset moves to 1.39 / 1.49 / 1.58 V (ff_hot / tt /
+    ss_cold), so at ss_cold and 1.6 V it sits at the amplifier's reach; the load step then
+    recovers through the loop alone (load-step row met).
+61. **Operating points fell to ngspice's transient fallback** (stability bench at tt and ff_hot, 0
+    and 0.1 mA, after the limit and the driver changes): VOUT -0.34 to 0.25 V, the soft start still
+    held, because the fallback runs only 10 us from rest while the hold timer takes ~60 us. Newton
+    failed with the thermal comparator's gate node G on 2 Mohm: gmin stepping pulls G to ground,
+    reads hot, turns the gate pull-up on, and the flip back to cold is a jump the stepping cannot
+    follow (with ldo_tsd's input device removed every operating point converged). The thermal
+    deglitch on HOTB (a starved inverter) made it worse and is gone: it removed a 5 to 8 us HOT
+    pulse on a brown-out at 3.3 V, but the timer's coupling from VIN starts the same hold there
+    anyway (brown-out dips 13.2 mV at no load and 598 mV at 50 mA with 4.7 uF, against 11.7 and
+    587 mV with it). Fix in the benches, not the circuit: the fallback transient runs 2 ms
+    (``optran 1 1 1 1u 2m 0``), the power-up and the soft start, and the loop benches refuse an
+    operating point more than 50 mV from 1.2 V; the fixture gives Newton VOUT = 1.2 V as its first
+    guess.

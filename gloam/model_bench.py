@@ -18,7 +18,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VA = os.path.join(ROOT, "model", "ldo.va")
 UPS, DOWNS = (2e-3, 3.101e-3), (3e-3, 3.601e-3)
 PM_LOADS = (0.0, 1e-4, 5e-4, 1e-3, 1e-2, 0.05)
-NDRV, N7, RDET, KPD, K2 = 10.0, 1.3, 1.0 / 24, 3000.0, 2.0
+NDRV, N7, RDET, KPD, K2 = 26.0, 1.3, 1.0 / 24, 3000.0, 2.0
 BOLTZMANN_Q = 8.617333262e-5
 
 

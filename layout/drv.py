@@ -1,7 +1,7 @@
 import gdstk
 
 import kit
-from ea import Row, mos
+from ea import Row, mos, um
 
 RING = 1.0
 CLEAR = 2.0               # devices to the tie ring
@@ -10,15 +10,15 @@ ROW_GAP = 2.0
 ROW_GAP_ALIKE = 1.2
 
 # east spines, west to east; v1 alone on the west edge
-NETS = ["VIN", "VSS", "PB", "NB", "A", "DL", "X", "Y", "VG", "PD"]
+NETS = ["VIN", "VSS", "PB", "NB", "A", "DL", "X", "Y", "VG", "PD", "S6", "S6L", "S6H"]
 PORTS = ["VIN", "VSS", "PB", "NB"]
 
 
-def finger(d, g, west_drain, w=0.5, l=1.0):
+def finger(d, g, s, west_drain, w=0.5, l=1.0):
     """One nmos finger of v1's matched row, drain to the west or to the east."""
-    item = mos("n", w, l, 1, d, g, "VSS")
+    item = mos("n", w, l, 1, d, g, s)
     if west_drain:
-        item["strips"] = [d, "VSS"]
+        item["strips"] = [d, s]
     return item
 
 
@@ -32,6 +32,10 @@ def m7b(west):
         item["strips"] = item["strips"][::-1]
     return item
 
+
+RS = dict(w=0.5, l=20.0)
+RS_PITCH = 2.5
+RS_DROP = 1.0
 
 # bottom to top
 ROWS = [
@@ -52,13 +56,13 @@ ROWS = [
     # m6 with its replicas, symmetric about m6h
     ("n", "VSS", [
         dummy("n", 0.5, 1.0, "VSS"),
-        finger("DL", "V1", True),
-        finger("A", "V1", True),
-        finger("A", "V1", True),
-        finger("X", "V1", True),
-        finger("A", "V1", False),
-        finger("A", "V1", False),
-        finger("DL", "V1", False),
+        finger("DL", "V1", "S6L", True),
+        finger("A", "V1", "S6", True),
+        finger("A", "V1", "S6", True),
+        finger("X", "V1", "S6H", True),
+        finger("A", "V1", "S6", False),
+        finger("A", "V1", "S6", False),
+        finger("DL", "V1", "S6L", False),
         dummy("n", 0.5, 1.0, "VSS"),
     ]),
 
@@ -96,6 +100,9 @@ def draw():
     x_spine0 = x_row + max(row.right for row in rows) + 2.0
     spine_x = {net: x_spine0 + k * SPINE for k, net in enumerate(NETS)}
     spine_x["V1"] = x_v1
+    # the degeneration nets meet the m6 row's tracks and the column's outputs at like heights
+    for k, net in enumerate(("S6", "S6L", "S6H")):
+        spine_x[net] = spine_x["PD"] + 1.2 * (k + 1)
     reach = {net: [] for net in spine_x}
 
     # metal2 tracks; v1 runs west, the rest east
@@ -110,7 +117,47 @@ def draw():
             kit.via(cell, spine_x[net], yc, "Metal2", "Metal3")
             reach[net].append(yc)
 
-    width = spine_x["PD"] + 0.2 + CLEAR + RING
+    # degeneration: seven 10 kohm units standing east of the spines, r6 | r6l x 2 | r6h x 4
+    x_col = spine_x[NETS[-1]] + 0.2 + CLEAR
+    y_col = RING + CLEAR + 1.0
+    unit = kit.bare(kit.pcell("rppd", "drv_rs", w=um(RS["w"]), l=um(RS["l"]), b=0), "drv_rs")
+    xs = [x_col + 0.2 + k * RS_PITCH for k in range(7)]
+    for x in xs:
+        cell.add(gdstk.Reference(unit, (x, y_col)))
+    y_foot, y_head = y_col - 0.28, y_col + RS["l"] + 0.28
+
+    def strap(k, j, y):
+        kit.rect(cell, "Metal1", xs[k] + 0.02, y - 0.15, xs[j] + 0.48, y + 0.15)
+
+    def clear_of(net, y):
+        east = [n for n in ("S6", "S6L", "S6H") if spine_x[n] >= spine_x[net]]
+        return all(abs(y - yt) > 1.1 for n in east for yt in reach[n])
+
+    def out(k, y_pad, net, step, drop=0.0):
+        y = y_pad + drop
+        while not clear_of(net, y):
+            y += step
+        kit.rect(cell, "Metal1", xs[k] + 0.02, min(y, y_pad) - 0.15, xs[k] + 0.48, max(y, y_pad) + 0.15)
+        kit.via(cell, xs[k] + 0.25, y)
+        kit.rect(cell, "Metal2", spine_x[net] - 0.2, y - 0.2, xs[k] + 0.25, y + 0.2)
+        kit.via(cell, spine_x[net], y, "Metal2", "Metal3")
+        reach[net].append(y)
+
+    def ground(k):
+        kit.rect(cell, "Metal1", xs[k] + 0.02, RING / 2, xs[k] + 0.48, y_foot + 0.15)
+
+    out(0, y_head, "S6", 0.5)
+    ground(0)
+    out(1, y_foot, "S6L", 0.5)
+    strap(1, 2, y_head)
+    ground(2)
+    out(3, y_foot, "S6H", -0.5, -RS_DROP)
+    strap(3, 4, y_head)
+    strap(4, 5, y_foot)
+    strap(5, 6, y_head)
+    ground(6)
+
+    width = xs[-1] + 0.7 + CLEAR + RING
     height = rows_top + CLEAR + RING
 
     # substrate ring

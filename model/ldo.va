@@ -43,7 +43,7 @@ parameter real i1d = 8e-6 from (0:inf);
 parameter real i2d = 2e-6 from (0:inf);
 parameter real kvd = 0.02 from [0:inf);           // i1 and i2 against vin, per volt
 parameter real cdvin = 0 from [0:inf);            // vg sink against the rate of vin
-parameter real ndrv = 10 from (0:inf);            // m7b : m7a
+parameter real ndrv = 26 from (0:inf);            // m7b : m7a
 parameter real i6s = 2e-6 from (0:inf);           // m6 as ekv: i6s ekv((v1 - v6t) / v6n)
 parameter real v6t = 0.5;
 parameter real v6n = 0.04 from (0:inf);

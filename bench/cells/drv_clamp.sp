@@ -12,7 +12,8 @@ xdrv vin 0 v1 vg pb nb pd ldo_drv
 
 * replicas read the currents that the block does not bring out
 * m6's sits at m6h's drain voltage, i1's at node a
-xr6 r6 v1 0 0 sg13_hv_nmos w=2u l=1u ng=4
+xr6 r6 v1 r6d 0 sg13_hv_nmos w=2u l=1u ng=4
+xrr6 r6d 0 0 rppd w=0.5u l=20u b=0
 er6 r6s 0 xdrv.x 0 1
 vm6 r6s r6 0
 xr1 r1 pb vin vin sg13_hv_pmos w=16u l=2u ng=8
@@ -25,7 +26,7 @@ xload vin 0 v1t vgt pb nb pdt ldo_drv
 
 .control
 set num_threads=1
-dc vs 0.3 1.5 1m
+dc vs 0.3 2.0 1m
 meas dc v1_onset_v find v(v1) when i(vv1)=1u
 meas dc i6_1u find i(vm6) when i(vv1)=1u
 meas dc i6_2u find i(vm6) when i(vv1)=2u

@@ -23,9 +23,9 @@ not built.
 ```
  VREF (0.4 V) ─►┐ ldo_ea: PMOS-input folded cascode                                 VIN
  FB ───────────►┤  pair ─► fold ─ M4B ─► V1 ─► ldo_drv ─► VG ─► ldo_pass: Mp (1000 units) ─► VOUT ─► load, COUT
- IBIAS (1 uA) ─►┘  (PTAT PB, NB)    ▲         ▲  M6 steals I1     │      + 16 uA bleeder            │
-                                  CFN         │  from M7A;        ├─► ldo_sense Ms1 (diode on VG)  │
-                                    │         │  M7B = 10 x M7A   └─► ldo_sense Ms2 (2 units)      │
+ IBIAS (1 uA) ─►┘  (PTAT PB, NB)    ▲         ▲  M6 on 10 kohm    │      + 16 uA bleeder            │
+                                  CFN         │  steals I1 from   ├─► ldo_sense Ms1 (diode on VG)  │
+                                    │         │  M7A; M7B = 26 x  └─► ldo_sense Ms2 (2 units)      │
                                     │         │                         │                        │
                                     │         │                         ▼                        │
                                     │         └── Cc ── Rzc ∥ Cs ── BUF ◄── ldo_buf: M8 diode    │
@@ -33,6 +33,16 @@ not built.
                                     └── Rzf ── Cf (144 units = 3 Cc)────────────────────────────┘
                                         (ldo_caps: Cf, Cc, Rzf, Cs; ldo_buf: Rzc)
  VOUT ─► ldo_div: rppd string, 32 taps, 5-level NMOS tree mux, 5 inverters on VIN, TRIM4..0 ─► FB
+                 (weak pull-downs: an open trim pin reads 0)
+
+ modes, a few static gates on VIN:
+ EN ─► ldo_en: MN1's threshold with hysteresis, 300 um pull-down ─► ON, OFF: bias off, VG to VIN,
+       VOUT to VSS through XSDO
+ FB ─► ldo_ss: 6.2 pF ramp from FB into the amplifier's third input SS; held ~60 us after the bias
+       starts, ~7 us after EN rises and while HOT; MPD off while SS is low
+ VG ◄─ ldo_ilim: MR, one pass finger, against 88 uA from IBIAS; its excess lifts VG (86 to 108 mA)
+ VG ◄─ ldo_tsd: PTAT drop on 2 Mohm against a weak-inversion PMOS ─► HOT: VG to VIN, SS reset
+ VG ◄─ ldo_rev: VOUT above VIN lifts VG to VOUT and moves the pass well VW from VIN to VOUT
 ```
 
 The driver is non-inverting (V1 up, VG up) and tracks the load through the Ms1 replica; the buffer
