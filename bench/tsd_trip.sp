@@ -11,9 +11,9 @@ RLOAD VOUT 0 1.2k
 
 .control
 set num_threads=1
-* when newton fails, ngspice falls back to a transient from rest: 2 ms holds the soft start's
+* when newton fails, ngspice falls back to a transient from rest: 1.5 ms holds the soft start's
 * hold and ramp, where the default 10 us ended with the ramp still held
-optran 1 1 1 1u 2m 0
+optran 1 1 1 5u 1.5m 0
 
 * each point continues from the last
 dc temp 110 190 1

@@ -374,3 +374,22 @@ extracted, ``signoff sim signoff/ldo.toml BENCH --corner C``, unless a line name
     (``optran 1 1 1 1u 2m 0``), the power-up and the soft start, and the loop benches refuse an
     operating point more than 50 mV from 1.2 V; the fixture gives Newton VOUT = 1.2 V as its first
     guess.
+62. **A line step reset the soft start** (line-transient row, 253 mV at ss_cold and 50 mA in the
+    first full run with the modes; 13.4 mV before them): VIN 1.6 to 3.3 V in 10 us coupled ~0.17 uA
+    through the timer's 1 pF, set the ~100 us hold and held the pass device off under load. A
+    timer set by a bias-off flag (NB at VSS) instead of the coupling fixed the step but set the
+    60 us hold after every EN edge, since EN low turns the bias off (EN-edge dip 164 mV at 50 mA);
+    gated by the delayed ONB it let the power-up through unheld (inrush 118 to 128 mA at ss_cold).
+    A stack of two diode-connected sinks under the timer, gated by SS, left DLY at the NOR's
+    threshold (178 mV). Fix: one 5 um NMOS from DLY to VSS with its gate on SS, so once the ramp
+    is far above VREF a VIN step's charge drains at once; at power-up, after EN and after a trip
+    SS has been pulled to FB, the sink is off and the hold runs (line transient 15.8 mV worst,
+    inrush 37 to 48 mA). A supply loss short enough to leave SS charged above the sink's
+    threshold would skip the hold; no bench runs that case.
+63. **Transients stopped on EN edges** ("timestep too small" at node VIN: the softstart bench at
+    tt, 22 uF, 0 mA, 2.4 us into EN's rise; the enable bench at ss_cold as EN fell through its
+    threshold). 50 Newton iterations a time point changed nothing, reltol 1e-3 stopped both
+    earlier, abstol 1e-10 with vntol 1e-5 stopped the enable bench at 70 us; the trapezoidal rule
+    and a gmin of 0.1 nS each ran the ss_cold case through, but the tt case then stopped as EN
+    rose through its threshold; a gmin of 1 nS ran both with the same thresholds to 0.01 mV. Both
+    benches now set ``.option gmin=1e-9``.

@@ -39,8 +39,8 @@ def deck(code, points):
         f"ILOAD VOUT 0 DC {points[0][2]}",
         ".control",
         "set num_threads=1",
-        # newton's fallback is a transient from rest: 2 ms covers the soft start's hold and ramp
-        "optran 1 1 1 1u 2m 0",
+        # newton's fallback is a transient from rest: 1.5 ms covers the soft start's hold and ramp
+        "optran 1 1 1 5u 1.5m 0",
     ]
     for k, (temp, vin, load) in enumerate(points):
         lines += [
