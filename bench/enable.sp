@@ -14,9 +14,9 @@ RLOAD VOUT 0 {iload > 0 ? 1.2/iload : 1e12}
 VENS ENS 0 PWL(0 0 1.5m 0 1.501m 3.3 4.5m 3.3 4.501m 0 12.5m 0 14.5m 1.2 16.5m 0)
 REN ENS EN 1k
 
-* 1 nS across each junction: with the default 1 pS the enable edges stopped some runs on
-* "timestep too small"
-.option gmin=1e-9
+* 0.1 nS across each junction and 50 iterations a time point: with the defaults the enable edges
+* stopped some runs on "timestep too small"
+.option gmin=1e-10 itl4=50
 
 .control
 set num_threads=1

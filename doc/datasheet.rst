@@ -54,7 +54,7 @@ VREF           input     0.400 V                         Reference, gate input (
 IBIAS          input     1 uA into the pin, about 0.6 V  Bias current, sunk by an NMOS diode to VSS
 TRIM4..TRIM0   input     VSS or VIN, static              Output trim code, TRIM4 the most significant;
                                                          an open pin reads 0 (weak pull-down, tens of nA)
-EN             input     >= 1.0 V on, <= 0.4 V off        Enable; off turns the regulator and its bias
+EN             input     >= 1.0 V on, <= 0.4 V off       Enable; off turns the regulator and its bias
                                                          off and discharges VOUT; an open pin reads off
 ============== ========= =============================== ==============================================
 
@@ -270,6 +270,34 @@ COUT, corner 0 mA             0.1 mA           0.5 mA           1 mA            
 22 uF, ff    55.2 / 31.8      60.0 / 30.4      62.9 / 22.9      65.2 / 20.1      78.0 / 20.8      88.7 / 25.6
 ============ ================ ================ ================ ================ ================ ================
 
+Modes: electrical characteristics
+---------------------------------
+
+Single-bench runs on the five drawn leaves extracted with the mode blocks as schematics (the
+whole configuration has not been run on these circuits; doc/design_review.rst, "Review of the
+modes stage"): run Q on commit 18d9a64, run S (reverse and enable) on the commit after it.
+Min and max are over tt, ss_cold and ff_hot, for the enable rows over tt and ff_hot only: the
+ss_cold enable run did not go through (signoff/pending).
+
+======================================= =================================== ======= ======= ======= ====
+Parameter                               Conditions                          Min     Typ     Max     Run
+======================================= =================================== ======= ======= ======= ====
+EN rising threshold (V)                 EN ramped 0 to 1.2 V in 2 ms        0.708   0.708   0.774   S
+EN falling threshold (V)                EN ramped 1.2 to 0 V in 2 ms        0.555   0.579   0.579   S
+EN pin current (uA)                     EN at 3.3 V through 1 kohm                  0.107   0.482   S
+Shutdown current from VIN (uA)          EN low, no load                             0.073   0.411   S
+VOUT discharge to 0.1 V (ms)            EN low, 22 uF from 1.2 V            3.32    6.88    6.88    S
+Soft-start rise, 10 to 90 % (ms)        0 mA and 24 ohm, 4.7 and 22 uF      0.564   0.600   0.602   Q
+Inrush above the load (mA)              22 uF, 0 mA and 24 ohm              38.5    48.8    48.8    Q
+Current limit (mA)                      VOUT pulled to 1.1 V                86.4    95.5    107.8   Q
+Short-circuit current (mA)              VOUT to VSS through 10 mohm         90.0    98.5    112.1   Q
+Current limit at VIN 1.4 V (mA)         VOUT pulled to 1.1 V                84.1    91.9    98.2    Q
+Overshoot after a short (mV)            short removed, no load              10.8    15.2    20.0    Q
+Thermal trip (C)                        temperature swept up                138.5   156.5   170.5   Q
+Thermal hysteresis (C)                  trip less release                   27      27      27      Q
+Reverse current, peak (mA)              VIN 1.8 to 0 V in 1 us, 22 uF       18.4    27.4    37.7    S
+======================================= =================================== ======= ======= ======= ====
+
 Typical performance curves
 --------------------------
 
@@ -376,6 +404,50 @@ Trim
 TRIM4..TRIM0 select one tap of the divider. Code 16 (10000b) is untrimmed, and each code moves
 VOUT by about 2.5 mV, higher codes giving a higher VOUT. The pins are static CMOS inputs referred
 to VIN and VSS, buffered by five inverters on VIN inside ldo_div.
+
+Enable
+~~~~~~
+
+EN is compared with the threshold of one NMOS (MN1) against a weak load of ten long PMOS in series;
+while disabled the load is ten times stronger, which gives the hysteresis. Three 100 um long
+NMOS with their gates on VIN pull an open pin low. Disabled, the block turns IBIAS, NB and PB
+off, lifts VG to VIN and discharges VOUT through a 40 um NMOS; the macro then draws well under
+1 uA from VIN. The comparator and its two inverters run on VIN, so EN may come from any logic level
+up to VIN.
+
+Soft start
+~~~~~~~~~~
+
+A third PMOS input of the amplifier takes the lower of VREF and the ramp SS: about 3 nA from IBIAS
+into 6.2 pF. While the soft start is reset, SS follows FB, so a restart ramps from wherever VOUT
+is and never pulls a charged output down. The reset lasts ~60 us (110 us at 3.3 V) after the bias
+starts at power-up, ~7 us after EN rises, and through a thermal trip; the pass device is held off
+meanwhile, and the pull-down MPD is held off while SS is below one diode. Once SS is well above
+VREF, the timer's coupling from VIN is drained, so a VIN step does not restart the ramp.
+
+Current limit
+~~~~~~~~~~~~~
+
+MR, one finger of the pass device, sits on VG with its drain held at VOUT's level by a follower,
+so it carries 1/1000 of the pass current from regulation into dropout. Its current is compared
+with 88 uA mirrored from IBIAS (352 unit fingers); the excess, mirrored eight times, lifts VG.
+The driver's reach with the limit's output cut is at least 1.35 times the limit at the same
+corner, so the limit sets the current at VOUT = 1.1 V, into a short and in dropout.
+
+Thermal shutdown
+~~~~~~~~~~~~~~~~
+
+A 1 : 8 NMOS pair over an rppd (a delta-VGS cell) sets a PTAT current into a 2 Mohm rppd below
+VIN; a weak-inversion PMOS trips once that drop exceeds its VSG. While tripped, a share of the
+cell's current is added, which gives 15 to 35 C of hysteresis. A trip lifts VG to VIN and resets
+the soft start; the bias and the sensor stay on, so the comparator keeps reading the temperature.
+
+Reverse current
+~~~~~~~~~~~~~~~
+
+When VOUT rises above VIN (VIN collapsing under a charged output), a comparator against a copy
+of VIN lifts VG to VOUT, so the pass device's channel stays off, and moves the well of the pass
+device and of the limit's replica from VIN to VOUT, so their drain junctions never forward.
 
 Trim at test
 ------------

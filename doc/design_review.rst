@@ -215,3 +215,113 @@ crossings`` (doc/crossings.rst).
      - The sense block's sources leave on one VIN strap, and ldo_top ties ldo_sense to the pass
        device's source node VINP, not to the analog branch VINA.
      - rows psr_1k and load_step at 50 mA
+
+Review of the modes stage and of the drawn core
+-----------------------------------------------
+
+A review of the plan's modes stage (M1 to M5) and a reading of the landed design with about 60
+short runs on its extracted leaves (D1 to D5) added these cases. Figures are from single-bench
+``signoff sim signoff/ldo.toml BENCH`` runs (five leaves extracted, ldo_drv redrawn with its
+degeneration; ldo_pass, ldo_div and the five mode blocks as schematics): **run P** is the
+stability bench on commit aa19044, **run Q** the limit, reverse, thermal, soft-start, enable and
+line-step benches on commit 18d9a64, **run S** the reverse and enable benches on the commit
+after it (XMB widened, the enable bench's solver options), and **run R** ``signoff sim signoff/mismatch.toml
+dropout_limit`` at each corner (20 samples each) on commit 220e5bc, before the driver's
+degeneration. The
+whole configuration has not yet been run on 18d9a64: its operating points fall to ngspice's
+transient fallback often enough that the run does not fit CI's time (doc/failures.rst, items 61
+and 64). D3 and D4 belong to the supply-rejection stage and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 34 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - M1
+     - The driver's reach is the present limit (VOUT at 1.1 V at 61.1 mA at ss_cold); a 75 mA
+       limit and a 55 mA floor in dropout cannot come from a limit block alone.
+     - serious
+     - Held. N from 10 to 26 (M7B 26 fingers of M7A's 1 um at l = 0.6 um), I1 = 8 uA; ldo_ilim
+       then sets the current: 86.4 / 95.5 / 107.8 mA at VOUT = 1.1 V (ss_cold / tt / ff_hot), 90.0 / 98.5 / 112.1 mA into 10 mohm and 84.1 / 91.9 / 98.2 mA at 1.1 V with VIN at 1.4 V; the release from the short overshoots 10.8 / 15.2 / 20.0 mV (run Q). With the limit's output cut the driver reaches 1.66 / 1.99 / 2.71 x the limit at the corner's VIN and 1.41 / 1.50 / 1.57 x at 1.4 V (run Q). The
+       larger driver gain took the V1 loop to 41.4 deg; M6 and its replicas now sit on 10 kohm
+       rppd units (failures item 60) and the phase margin is 48.8 deg worst (ff_hot, 0 mA,
+       22 uF, FB break) and 56.1 deg worst at the V1 break over the 36 points (run P).
+     - ilim bench: rows current_limit, short_circuit, current_limit_dropout, driver_reach,
+       driver_reach_dropout; mismatch rows current_limit_mismatch, short_circuit_mismatch
+   * - M2
+     - A soft start that restarts from 0 after a brown-out or a short EN low pulls a charged
+       output down (545 mV; 0.96 to 0.27 V at 50 mA).
+     - serious
+     - Held in part. While reset, SS follows FB (XSWE), so the ramp restarts from the present
+       VOUT; MPD is held off while SS is below one diode; an EN edge holds the ramp ~7 us, not
+       the power-up timer's 60 us, and once SS is up a VIN step no longer sets the timer (items
+       50, 52, 62). At no load the output falls 0.1 to 0.2 mV after an EN edge and up to 13.2 mV after a brown-out (ff_hot, 4.7 uF) after the edge. Under load it still falls
+       while the hold and the loop's recovery from V1's clamp pass: 11.9 to 37.7 mV after an EN edge at 50 mA, and after a brown-out at 3.3 V up to 584 mV (ff_hot, 4.7 uF; the thermal comparator pulses for 5 to 8 us as VIN steps back and sets the timer) (run Q). The row
+       softstart_dip (5 mV) stays in signoff/pending with these figures.
+     - softstart bench: brown-out and EN low 100 us at 0 and 50 mA, both capacitors (row
+       softstart_dip; 10 mA is run by ``make crossings-modes``)
+   * - M3
+     - A trip that acts as EN low also turns off the bias that feeds the sensor: chatter or a
+       latch.
+     - serious
+     - Held. A trip lifts VG (XMPG in ldo_tsd) and resets the soft start through the timer
+       (XMDH); the bias and the PTAT cell stay on. Transients started tripped 1 C above the
+       release and started cold 1 C below the trip hold their state for 1 ms: no flip at any corner, HOT still set at the end of the tripped case (run Q).
+     - tsd bench: rows tsd_hold_above_release, tsd_hold_below_trip
+   * - M4
+     - A trip of 140 to 170 C cannot be met with a MOS threshold (174 C at ss, 135 C at ff).
+     - serious
+     - Window widened to 130 to 180 C. Trip 138.5 / 156.5 / 170.5 C (ff_hot / tt / ss_cold), release 27 C lower (run Q); over 20
+       mismatch samples at ss_cold and ff_hot the lowest trip is 136.5 C (``signoff sim
+       signoff/mismatch.toml tsd_trip``, run earlier in this stage before the limit and the
+       driver's change; ldo_tsd unchanged since).
+     - tsd_trip bench: rows tsd_trip, tsd_release; mismatch row tsd_no_trip_mismatch
+   * - M5
+     - A 0.2 ms rise into 22 uF needs 106 mA; a T/R current into MIM spreads 2.25 : 1; 24 ohm at
+       ss_cold exceeds the driver's reach.
+     - serious as written
+     - Window 0.36 to 1.0 ms. The ramp current comes from IBIAS through twenty half fingers in
+       series (items 45 and 46): rise 0.564 to 0.602 ms over the corners, loads and capacitors, inrush 38.5 to 48.8 mA into 22 uF, the 24 ohm start (50 mA
+       at 1.2 V) included (run Q).
+     - softstart bench: rows softstart_rise, inrush, softstart_monotonic at 0 mA and 24 ohm
+   * - D1
+     - 22 uF charged, VIN 1.8 -> 0 V in 1 us: Mp conducts backwards, 0.45 A peak; the drain
+       junction passes 6.9 mA forward.
+     - serious
+     - ldo_rev: a comparator against a copy of VIN lifts VG to VOUT once VOUT passes VIN, and
+       moves the well of Mp and of the limit's replica to VOUT (items 48, 49). Peak current out of
+       VIN: 18.4 / 27.4 / 37.7 mA (ff_hot / tt / ss_cold) with XMB at 600 um (run S; 66 to 74 mA with the 200 um of run Q, failures item 65) (run Q).
+     - reverse bench, row reverse_current
+   * - D2
+     - Driver reach in dropout over mismatch: at ss_cold 1.4 V the 3-sigma part fails the dropout
+       row near 47 mA; 115 mA into a short at ff_hot.
+     - serious
+     - With M1: N x I1 = 208 uA. Dropout at 50 mA and 1.4 V over 20 samples: VOUT -0.103 to
+       -0.006 % from its 1.8 V value at ss_cold (above it in every sample), and the limit at
+       VOUT 1.1 V 79.4 to 92.0 mA, into a short 82.6 to 95.7 mA (run R). The short at ff_hot
+       draws 112.1 mA, 371 mW (run Q).
+     - mismatch rows dropout_mismatch, current_limit_mismatch, short_circuit_mismatch
+       (bench/dropout_limit.sp)
+   * - D3
+     - VIN 3.3 -> 1.6 V in 1 us pulls FB 62 mV through the mux gates.
+     - moderate to serious
+     - Open: the supply-rejection stage sizes this path.
+     - (next stage)
+   * - D4
+     - Phase margin 46.8 deg at 3.3 uF, 37.5 deg at 2.5 uF (ss_cold, 50 mA).
+     - moderate
+     - Open: the supply-rejection stage.
+     - (next stage)
+   * - D5
+     - Undriven trim pins: TRIM4 at VIN/2 raises the supply current 64.6 -> 105.8 uA; the code is
+       undefined.
+     - moderate
+     - Weak pull-downs XPD0 to XPD4 in ldo_div (0.5/20 um on NB, ~1/40 of an NB unit), so an
+       open pin reads 0. With each pin open at ff_hot VOUT moves 0.019 mV and the supply current
+       0.003 uA (``signoff sim signoff/ldo.toml trim_open --corner ff_hot``, run earlier in this stage
+       before the limit and the driver's change; ldo_div unchanged since).
+     - trim_open bench: rows trim_open, trim_open_current

@@ -391,5 +391,27 @@ extracted, ``signoff sim signoff/ldo.toml BENCH --corner C``, unless a line name
     threshold). 50 Newton iterations a time point changed nothing, reltol 1e-3 stopped both
     earlier, abstol 1e-10 with vntol 1e-5 stopped the enable bench at 70 us; the trapezoidal rule
     and a gmin of 0.1 nS each ran the ss_cold case through, but the tt case then stopped as EN
-    rose through its threshold; a gmin of 1 nS ran both with the same thresholds to 0.01 mV. Both
-    benches now set ``.option gmin=1e-9``.
+    rose through its threshold; a gmin of 1 nS ran both with the same thresholds to 0.01 mV. The
+    softstart bench sets ``.option gmin=1e-9``.
+64. **The whole configuration outgrew CI's time** (``signoff run signoff/ldo.toml`` on 18d9a64,
+    stopped): the trim bench's operating points, 12 a mismatch sample, each went through gmin and
+    source stepping (~1 min each), so 20 samples at tt took more than 9 minutes on 8 cores, and
+    the stability bench's fallbacks cost 73 CPU-minutes. Tried: every node of the sample's first
+    operating point as the later decks' nodesets (every point still stepped); source stepping
+    without gmin stepping (32 s against 41 s); the transient fallback alone at 10 us steps
+    (13.5 s; at 20 us it stopped). Cause, found by cutting paths: Newton's first guess puts the
+    thermal comparator's gate at 0 V, so it reads hot and turns the regulator off through the
+    gate pull-up XMPG and through the timer; with either path alone Newton still failed, with both
+    cut it converged at once, and nodesets on the comparator's nodes did not help. Open: a
+    comparator whose state under gmin is cold (an NMOS input against a PTAT drop above VSS), or
+    benches that continue from one operating point by DC sweeps.
+65. **Reverse current back above its row** (66 to 74 mA peak out of VIN, reverse bench, after the
+    driver went to N = 26): the driver's larger sink held VG down against ldo_rev's gate lift as
+    VIN fell. XMB at 2 x (400 um) gave 41.7 mA at tt but 50.2 mA at ss_cold; at 3 x (600 um) the
+    peak is 18.4 to 37.7 mA over the corners.
+    The enable bench at ss_cold keeps stopping at 15.39 ms as EN falls through its threshold,
+    whatever the options: with the defaults, with a gmin of 1 nS, with 1 nS and the trapezoidal
+    rule, and with 0.1 nS and 50 iterations a time point (which it now sets), while single runs
+    with 0.1 nS alone, or with the trapezoidal rule alone, went through; the rows it feeds at
+    ss_cold are listed in signoff/pending. The shutdown current rose from 0.014 to 0.073 uA at tt
+    with the wider XMB.

@@ -13,8 +13,11 @@ Status: every block is transistors; the error amplifier, driver, buffer, sense m
 compensation array are drawn (gdstk on the kit's PCells, `layout/`) and pass DRC and LVS in their own
 configurations, and every locked row is met at the three corners with those five leaves
 extracted, the behavioural model's row included. The pass device and the divider stay schematics.
-The datasheet is `doc/datasheet.rst`. `signoff/pending`, which CI prints, lists what is not met or
-not built.
+The modes (enable with output discharge, soft start, current limit, thermal shutdown and
+reverse-current protection) are transistor blocks, still schematics, held by project rows at
+every corner; the results below say which runs made their figures, and that the whole
+configuration has not been run on the final commit. The datasheet is `doc/datasheet.rst`.
+`signoff/pending`, which CI prints, lists what is not met or not built.
 
 ![drawn core](doc/core.png)
 
@@ -85,6 +88,37 @@ runs. "All corners" is the worst over tt, ss_cold (ss, 1.6 V, -40 C) and ff_hot 
 | model_phase_margin (project row): the model's worst margin | >= 45 deg | 57.7 deg (4.7 uF) | 54.6 deg (ff_hot, 22 uF) | model, run M | met |
 | line_transient (project row): VIN 1.6 <-> 3.3 V in 10 us | <= 20 mV | 13.4 mV (50 mA) | 14.7 mV (ss_cold, 50 mA) | extracted, run L | met (stretch) |
 
+The modes (project rows of `signoff/ldo.toml`, every corner; single-bench runs, not the whole
+configuration: **run P** is the stability bench on aa19044, **run Q** the mode and line-step
+benches on 18d9a64, **run S** the reverse and enable benches on the commit after it, **run R**
+the mismatch rows of the limit and the dropout on 220e5bc; doc/design_review.rst names each):
+
+| Row | Limit | tt | All corners | Source | Status |
+|---|---|---|---|---|---|
+| phase_margin with the modes and N = 26 | >= 45 deg | 58.3 deg (1 mA) | 48.8 deg (ff_hot, 0 mA, 22 uF) | extracted, run P | met |
+| line_transient (project row): VIN 1.6 <-> 3.3 V in 10 us | <= 20 mV | 13.3 mV (50 mA) | 15.8 mV (ss_cold, 50 mA) | extracted, run Q | met |
+| current_limit: VOUT pulled to 1.1 V | 75 to 150 mA | 95.5 mA | 86.4 to 107.8 mA | extracted, run Q | met |
+| short_circuit: 10 mohm to VSS | 75 to 150 mA | 98.5 mA | 90.0 to 112.1 mA | extracted, run Q | met |
+| current_limit_dropout: at VIN 1.4 V | >= 55 mA | 91.9 mA | 84.1 mA (ss_cold) | extracted, run Q | met |
+| driver_reach / driver_reach_dropout: limit cut, over the limit | >= 1.35 x | 1.99 / 1.50 x | 1.66 / 1.41 x (ss_cold) | extracted, run Q | met |
+| limit_release: after the short | <= 40 mV | 15.2 mV | 20.0 mV (ff_hot) | extracted, run Q | met |
+| current_limit_mismatch / short_circuit_mismatch: 20 samples, ss_cold | 75 to 150 mA | | 79.4 / 82.6 mA lowest | schematic driver, run R | met |
+| dropout_mismatch: 20 samples, ss_cold | <= 1 % | | -0.006 % worst | schematic driver, run R | met |
+| softstart_rise: 10 to 90 % | 0.36 to 1.0 ms | 0.600 ms | 0.564 to 0.602 ms | extracted, run Q | met |
+| inrush: above the load, 22 uF | <= 60 mA | 48.8 mA | 48.8 mA (tt) | extracted, run Q | met |
+| softstart_monotonic | <= 5 mV | 0.11 mV | 0.32 mV | extracted, run Q | met |
+| softstart_dip: after EN or a brown-out | <= 5 mV | 26.8 mV (50 mA, 4.7 uF) | 584 mV (ff_hot brown-out, 50 mA, 4.7 uF) | extracted, run Q | missed, pending |
+| en_rising / en_falling / en_hysteresis | <= 1.0 / >= 0.4 V / >= 50 mV | 0.708 / 0.579 V, 129 mV | ss_cold not run through | extracted, run S | pending (ss_cold) |
+| en_pin_current / shutdown_current | <= 1 uA | 0.107 / 0.073 uA | 0.482 / 0.411 uA (ff_hot) | extracted, run S | pending (ss_cold) |
+| discharge_time: 22 uF to 0.1 V | <= 30 ms | 6.88 ms | 3.32 ms (ff_hot); ss_cold not run through | extracted, run S | pending (ss_cold) |
+| reverse_current: VIN 1.8 -> 0 V in 1 us, 22 uF | <= 50 mA | 27.4 mA | 37.7 mA (ss_cold) | extracted, run S | met |
+| tsd_trip / tsd_release | 130 to 180 C / 15 to 35 C | 156.5 C / 27 C | 138.5 to 170.5 C / 27 C | extracted, run Q | met |
+| tsd_hold_above_release / tsd_hold_below_trip: 1 ms from the edge state | <= 0.5 flips | 0 | 0 | extracted, run Q | met |
+
+The whole configuration and CI have not been run on the final commit: with the thermal comparator
+in place, most operating points need ngspice's gmin and source stepping or its transient
+fallback, and the trim bench alone outgrew CI's time (doc/failures.rst, items 61 and 64).
+
 Run L is `signoff sim signoff/ldo.toml linestep` on 1c69db9; run C could not judge the
 line_transient row, whose bench fixes VIN at every corner, until the row gave that reason.
 
@@ -119,6 +153,7 @@ committed).
     make check      # what CI runs: tests, layout, rule script, every signoff configuration
     make layout     # the drawn leaves to build/gds/CELL.gds (never committed)
     make crossings  # outside CI: loop, start-up and block benches at the range crossings
+    make crossings-modes  # outside CI: the mode benches at the range crossings
     make plan       # the floorplan and doc/core.png
     make datasheet  # outside CI: the datasheet's curves to doc/figures/ (F="psr noise" for some)
 
@@ -134,9 +169,12 @@ sign-off.
 ## Layout of the repository
 
 - `circuit/`: one subcircuit a file (ldo_ea, ldo_drv, ldo_sense, ldo_pass, ldo_buf, ldo_caps,
-  ldo_div); `ldo_top.sp` wires them (not a listed cell), `wireload.sp` holds the estimated wire
+  ldo_div, and the modes ldo_en, ldo_ss, ldo_ilim, ldo_tsd, ldo_rev); `ldo_top.sp` wires them (not a listed cell), `wireload.sp` holds the estimated wire
   loads; `gen_div.py` writes `ldo_div.sp`, `gen_caps.py` writes `ldo_caps.sp`.
-- `bench/`: the regulator's benches (plain ngspice decks, `fixture.sp` around the macro);
+- `bench/`: the regulator's benches (plain ngspice decks, `fixture.sp` around the macro, which
+  drives EN high through 1 kohm); the modes' benches are `enable.sp`, `softstart.sp`, `ilim.sp`,
+  `tsd.sp`, `tsd_trip.sp`, `reverse.sp`, `trim_open.sp` and `dropout_limit.sp`;
+  `crossings_modes` runs them at the range crossings (`make crossings-modes`);
   `bench/blocks/`: block benches used while designing, run by `bench/blocks/run`;
   `bench/model/`: the block runs that the model is fitted to.
 - `model/ldo.va`: the behavioural model (Verilog-A for OpenVAF).
