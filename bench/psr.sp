@@ -2,6 +2,7 @@
 .include $ROOT/circuit/ldo_top.sp
 .include $ROOT/circuit/wireload.sp
 .include $ROOT/bench/fixture.sp
+.include $ROOT/bench/optran.sp
 * supply fixed at every corner, not vdd
 .param vps={1.8+0}
 VSUP VS 0 DC {vps} AC 1
@@ -10,9 +11,6 @@ XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_top
 ILOAD VOUT 0 50m
 .control
 set num_threads=1
-* when newton fails, ngspice falls back to a transient from rest: 1.5 ms holds the soft start's
-* hold and ramp, where the default 10 us ended with the ramp still held
-optran 1 1 1 5u 1.5m 0
 op
 echo "vout_op_v = $&v(vout)"
 if abs(v(vout) - 1.2) > 0.05

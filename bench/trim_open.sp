@@ -2,6 +2,7 @@
 .include $ROOT/circuit/ldo_top.sp
 .include $ROOT/circuit/wireload.sp
 .include $ROOT/bench/fixture.sp
+.include $ROOT/bench/optran.sp
 .param pin=0
 VSUP VS 0 DC {vdd}
 
@@ -21,9 +22,6 @@ BC4 D4 T4 I = (V(D4) - V(T4)) * ({pin == 4} * V(C) + {pin == 4 ? 0 : 1})
 
 .control
 set num_threads=1
-* when newton fails, ngspice falls back to a transient from rest: 1.5 ms holds the soft start's
-* hold and ramp, where the default 10 us ended with the ramp still held
-optran 1 1 1 5u 1.5m 0
 dc VC 1 1e-12 -0.999999999999
 let last = length(v(vout)) - 1
 let vout_low = v(vout)[0]

@@ -2,6 +2,7 @@
 .include $ROOT/circuit/ldo_top.sp
 .include $ROOT/circuit/wireload.sp
 .include $ROOT/bench/fixture.sp
+.include $ROOT/bench/optran.sp
 .param cout=4.7u iload=1m
 VSUP VS 0 {vdd}
 XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code=16 cout={cout}
@@ -13,9 +14,6 @@ RLOAD VOUT 0 {iload > 0 ? 1.2/iload : 1e12}
 
 .control
 set num_threads=1
-* when newton fails, ngspice falls back to a transient from rest: 1.5 ms holds the soft start's
-* hold and ramp, where the default 10 us ended with the ramp still held
-optran 1 1 1 5u 1.5m 0
 
 * up then down, each point continuing from the last
 dc temp 100 200 1

@@ -2,6 +2,7 @@
 .include $ROOT/circuit/ldo_top.sp
 .include $ROOT/circuit/wireload.sp
 .include $ROOT/bench/fixture.sp
+.include $ROOT/bench/optran.sp
 .param down=1
 .csparam down={down}
 VSUP VS 0 {vdd}
@@ -11,9 +12,6 @@ RLOAD VOUT 0 1.2k
 
 .control
 set num_threads=1
-* when newton fails, ngspice falls back to a transient from rest: 1.5 ms holds the soft start's
-* hold and ramp, where the default 10 us ended with the ramp still held
-optran 1 1 1 5u 1.5m 0
 
 * each point continues from the last
 dc temp 110 190 1

@@ -2,15 +2,13 @@
 .include $ROOT/circuit/ldo_top.sp
 .include $ROOT/circuit/wireload.sp
 .include $ROOT/bench/fixture.sp
+.include $ROOT/bench/optran.sp
 VSUP VS 0 DC 3.3
 XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code=16 cout=4.7u
 XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_top
 ILOAD VOUT 0 50m
 .control
 set num_threads=1
-* when newton fails, ngspice falls back to a transient from rest: 1.5 ms holds the soft start's
-* hold and ramp, where the default 10 us ended with the ramp still held
-optran 1 1 1 5u 1.5m 0
 * downwards from 3.3 V, so the sweep starts from a regulating operating point
 dc vsup 3.3 1.2 -10m
 wrdata vin_sweep.txt v(vout) v(vin)

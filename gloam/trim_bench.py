@@ -33,14 +33,13 @@ def deck(code, points):
         f".include {ROOT}/circuit/ldo_top.sp",
         f".include {ROOT}/circuit/wireload.sp",
         f".include {ROOT}/bench/fixture.sp",
+        f".include {ROOT}/bench/optran.sp",
         f"VSUP VS 0 DC {points[0][1]}",
         f"XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code={code} cout=4.7u",
         "XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_top",
         f"ILOAD VOUT 0 DC {points[0][2]}",
         ".control",
         "set num_threads=1",
-        # newton's fallback is a transient from rest: 1.5 ms covers the soft start's hold and ramp
-        "optran 1 1 1 5u 1.5m 0",
     ]
     for k, (temp, vin, load) in enumerate(points):
         lines += [

@@ -22,7 +22,6 @@ VO vout 0 1.2
 .control
 set num_threads=1
 op
-let ir = @n.xlim.xmr.nsg13_hv_pmos[ids]
 echo "v1_v = $&v(v1)"
 dc VO 1.2 0 -0.01
 let iout = i(VO)
