@@ -415,3 +415,12 @@ extracted, ``signoff sim signoff/ldo.toml BENCH --corner C``, unless a line name
     with 0.1 nS alone, or with the trapezoidal rule alone, went through; the rows it feeds at
     ss_cold are listed in signoff/pending. The shutdown current rose from 0.014 to 0.073 uA at tt
     with the wider XMB.
+66. **The driver's clamp row gave no value** (ldo_drv's own configuration, after the degeneration):
+    bench/cells/drv_clamp.sp reads M6's current from an undegenerated replica and swept V1 only to
+    1.5 V, so at ss_cold the clamp's knee was never reached. Fix: the replica has its own 10 kohm
+    unit and V1 is swept to 2.0 V; the ratio reads 2.90 to 2.96 x I1 and the row passes.
+67. **The redrawn driver failed DRC, then LVS** (layout/drv.py, first cuts of the resistor column):
+    Metal2 spacing of 0.20 um where the degeneration nets' outputs met their spines' vias at like
+    heights, then S6H's output drawn from a point below its resistor's pad, which left that pad
+    and one M6H source open. Fix: the three degeneration spines 1.2 um apart, each output moved
+    clear of the vias east of it, and S6H's jog drawn from the pad itself.
