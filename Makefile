@@ -7,7 +7,7 @@ CELLS ?=
 F ?=
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: sim check test layout rules signoff bench block crossings crossings-modes plan datasheet clean
+.PHONY: sim check test layout rules signoff bench block crossings crossings-modes plan datasheet opguess clean
 
 # the main job: power-up at the typical corner
 sim: layout
@@ -47,6 +47,13 @@ crossings-modes: layout
 
 plan: layout
 	python3 layout/plan.py --png doc/core.png
+
+# the op benches' first guess, from a solved point at ss_cold and 50 mA; rerun after a change of
+# the circuit's nodes and commit bench/opguess.sp
+opguess: layout
+	signoff sim $(CONFIG) opdump --corner ss_cold --out build/opguess
+	python3 -m gloam.opguess build/opguess/spec/opdump/ss_cold/op_nodes.txt > build/opguess/opguess.sp
+	mv build/opguess/opguess.sp bench/opguess.sp
 
 # the datasheet's curves to doc/figures/NAME.png, all or F="psr noise"
 # loadstep_model and model_* read the last finished `signoff sim $(CONFIG) model`, kept in

@@ -3,6 +3,7 @@
 .include $ROOT/circuit/wireload.sp
 .include $ROOT/bench/fixture.sp
 .include $ROOT/bench/optran.sp
+.include $ROOT/bench/opguess.sp
 * supply fixed at every corner, not vdd
 .param vps={1.8+0}
 VSUP VS 0 DC {vps} AC 1

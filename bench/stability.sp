@@ -3,9 +3,14 @@
 .include $ROOT/circuit/wireload.sp
 .include $ROOT/bench/fixture.sp
 .include $ROOT/bench/optran.sp
+.include $ROOT/bench/opguess.sp
 VSUP VS 0 DC {vdd}
 XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code=16 cout={cout}
-XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN FBD FBA V1A V1D ldo_core
+* the core one level down, as in ldo_top, so that bench/opguess.sp names its nodes
+.subckt ldo_open VIN VSS VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN FBD FBA V1A V1D
+XCORE VIN VSS VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN FBD FBA V1A V1D ldo_core
+.ends ldo_open
+XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN FBD FBA V1A V1D ldo_open
 * break at fb, divider side fbd, amplifier side fba
 VPFB FBA FBD DC 0 AC 0
 IPFB 0 FBD DC 0 AC 0

@@ -3,6 +3,7 @@
 .include $ROOT/circuit/wireload.sp
 .include $ROOT/bench/fixture.sp
 .include $ROOT/bench/optran.sp
+.include $ROOT/bench/opguess.sp
 VSUP VS 0 DC 3.3
 XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code=16 cout=4.7u
 XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_top

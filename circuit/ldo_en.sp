@@ -25,6 +25,7 @@ XCX X VSS cap_cmim w=8u l=8u                                $ 0.1 pf: the flip t
 * logic on vin
 XI1P ON X VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XI1N ON X VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+XCON ON VSS cap_cmim w=6u l=6u                              $ 50 ff: on turns within ~10 ns, not in one solver step
 XI2P OFF ON VIN VIN sg13_hv_pmos w=1u l=4u ng=1             $ long: the discharge switch turns on softly
 XI2N OFF ON VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 

@@ -5,10 +5,11 @@
 XMA GA GA VIN VIN sg13_hv_pmos w=0.5u l=1u ng=1
 XMS GA NB VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1            $ ~0.1 uA, a tenth of an nb unit
 
-* vout side, 2400 x ma: ~0.3 uA at 0.2 V of headroom, and mA to hold vg against the driver
-* and mp's gate charge as vin falls
+* vout side, 800 x ma: ~0.1 uA at 0.2 V of headroom, and mA to hold vg against the driver
+* and mp's gate charge as vin falls; wider leaks from vg into vout at no load and costs the loop
 * its well stays on vin: on vout, vg at vin - 0.6 V would forward its drain junction
-XMB VG GA VOUT VIN sg13_hv_pmos w=600u l=0.5u ng=60
+XMB VG GA VOUT VIN sg13_hv_pmos w=200u l=0.5u ng=20
+XCGA VIN GA cap_cmim w=36u l=36u                            $ 2 pF, 3 x mb's gate: ga falls with a fast vin
 
 * reverse flag, high once vout passes vin
 XMC RV GA VOUT VW sg13_hv_pmos w=5u l=1u ng=1               $ 10 x ma against a 0.1 uA sink

@@ -19,6 +19,10 @@ VA = os.path.join(ROOT, "model", "ldo.va")
 UPS, DOWNS = (2e-3, 3.101e-3), (3e-3, 3.601e-3)
 PM_LOADS = (0.0, 1e-4, 5e-4, 1e-3, 1e-2, 0.05)
 NDRV, N7, RDET, KPD, K2 = 26.0, 1.3, 1.0 / 24, 3000.0, 2.0
+# m6 is fitted where the loop runs it and up to this far past the high clamp's onset: further up
+# the 10 kohm degeneration makes its current linear in v1, which the ekv form of model/ldo.va does
+# not follow; the clamp's gain khc is fitted over the whole sweep against that form
+FIT_KNEE = 0.1
 BOLTZMANN_Q = 8.617333262e-5
 
 
@@ -146,8 +150,9 @@ def fit_blocks(folder, figures, vdd, temp):
     i7a = (idrv + p["i2d"]) / NDRV
     mid = (i7a > 0.05 * p["i1d"]) & (i7a < 0.9 * p["i1d"])
     high = ipd1 > 20e-6
-    v6 = np.concatenate([v1[mid], v1[high]])
-    i6 = np.concatenate([p["i1d"] - i7a[mid], (ipd1[high] / KPD + p["icl"]) / RDET])
+    knee = high & (v1 <= np.min(v1[high]) + FIT_KNEE) if np.any(high) else high
+    v6 = np.concatenate([v1[mid], v1[knee]])
+    i6 = np.concatenate([p["i1d"] - i7a[mid], (ipd1[knee] / KPD + p["icl"]) / RDET])
     order = np.argsort(v6)
     p["i6s"], p["v6t"], p["v6n"] = fit.fit_ekv(v6[order], i6[order])
     excess = fit.softplus(RDET * p["i6s"] * fit.ekv((v1 - p["v6t"]) / p["v6n"]) - p["icl"],
@@ -281,7 +286,7 @@ def bench_deck(bench, header, netlist=None, model=None, params=None):
     for line in lines[1:]:
         if model and "circuit/ldo_top.sp" in line:
             line = f".include {model}"
-        elif model and "circuit/wireload.sp" in line:
+        elif model and ("circuit/wireload.sp" in line or "bench/opguess.sp" in line):
             continue
         out.append(line.replace("$ROOT", ROOT))
     return "\n".join(out) + "\n"

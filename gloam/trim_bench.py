@@ -34,6 +34,7 @@ def deck(code, points):
         f".include {ROOT}/circuit/wireload.sp",
         f".include {ROOT}/bench/fixture.sp",
         f".include {ROOT}/bench/optran.sp",
+        f".include {ROOT}/bench/opguess.sp",
         f"VSUP VS 0 DC {points[0][1]}",
         f"XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code={code} cout=4.7u",
         "XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_top",
