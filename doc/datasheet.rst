@@ -273,29 +273,27 @@ COUT, corner 0 mA             0.1 mA           0.5 mA           1 mA            
 Modes: electrical characteristics
 ---------------------------------
 
-Single-bench runs on the five drawn leaves extracted with the mode blocks as schematics (the
-whole configuration has not been run on these circuits; doc/design_review.rst, "Review of the
-modes stage"): run Q on commit 18d9a64, run S (reverse and enable) on the commit after it.
-Min and max are over tt, ss_cold and ff_hot, for the enable rows over tt and ff_hot only: the
-ss_cold enable run did not go through (signoff/pending).
+Run T (``signoff run signoff/ldo.toml`` on the circuits of commit c70ca0a) on the five drawn
+leaves extracted, with the mode blocks as schematics; min and max are over tt, ss_cold and
+ff_hot (doc/design_review.rst, "Review of the modes stage").
 
 ======================================= =================================== ======= ======= ======= ====
 Parameter                               Conditions                          Min     Typ     Max     Run
 ======================================= =================================== ======= ======= ======= ====
-EN rising threshold (V)                 EN ramped 0 to 1.2 V in 2 ms        0.708   0.708   0.774   S
-EN falling threshold (V)                EN ramped 1.2 to 0 V in 2 ms        0.555   0.579   0.579   S
-EN pin current (uA)                     EN at 3.3 V through 1 kohm                  0.107   0.482   S
-Shutdown current from VIN (uA)          EN low, no load                             0.073   0.411   S
-VOUT discharge to 0.1 V (ms)            EN low, 22 uF from 1.2 V            3.32    6.88    6.88    S
-Soft-start rise, 10 to 90 % (ms)        0 mA and 24 ohm, 4.7 and 22 uF      0.564   0.600   0.602   Q
-Inrush above the load (mA)              22 uF, 0 mA and 24 ohm              38.5    48.8    48.8    Q
-Current limit (mA)                      VOUT pulled to 1.1 V                86.4    95.5    107.8   Q
-Short-circuit current (mA)              VOUT to VSS through 10 mohm         90.0    98.5    112.1   Q
-Current limit at VIN 1.4 V (mA)         VOUT pulled to 1.1 V                84.1    91.9    98.2    Q
-Overshoot after a short (mV)            short removed, no load              10.8    15.2    20.0    Q
-Thermal trip (C)                        temperature swept up                138.5   156.5   170.5   Q
-Thermal hysteresis (C)                  trip less release                   27      27      27      Q
-Reverse current, peak (mA)              VIN 1.8 to 0 V in 1 us, 22 uF       18.4    27.4    37.7    S
+EN rising threshold (V)                 EN ramped 0 to 1.2 V in 2 ms        0.708   0.708   0.774   T
+EN falling threshold (V)                EN ramped 1.2 to 0 V in 2 ms        0.555   0.579   0.666   T
+EN pin current (uA)                     EN at 3.3 V through 1 kohm          0.069   0.107   0.482   T
+Shutdown current from VIN (uA)          EN low, no load                     0.002   0.046   0.392   T
+VOUT discharge to 0.1 V (ms)            EN low, 22 uF from 1.2 V            3.32    6.88    8.47    T
+Soft-start rise, 10 to 90 % (ms)        0 mA and 24 ohm, 4.7 and 22 uF      0.564   0.600   0.602   T
+Inrush above the load (mA)              22 uF, 0 mA and 24 ohm              38.7    48.8    48.8    T
+Current limit (mA)                      VOUT pulled to 1.1 V                86.4    95.5    107.8   T
+Short-circuit current (mA)              VOUT to VSS through 10 mohm         90.0    98.5    112.1   T
+Current limit at VIN 1.4 V (mA)         VOUT pulled to 1.1 V                84.1    91.9    98.2    T
+Overshoot after a short (mV)            short removed, no load              10.8    15.2    20.0    T
+Thermal trip (C)                        temperature swept up                138.5   156.5   170.5   T
+Thermal hysteresis (C)                  trip less release                   27      27      27      T
+Reverse current, peak (mA)              VIN 1.8 to 0 V in 1 us, 22 uF       20.9    26.7    30.4    T
 ======================================= =================================== ======= ======= ======= ====
 
 Typical performance curves

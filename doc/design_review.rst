@@ -227,10 +227,11 @@ stability bench on commit aa19044, **run Q** the limit, reverse, thermal, soft-s
 line-step benches on commit 18d9a64, **run S** the reverse and enable benches on the commit
 after it (XMB widened, the enable bench's solver options), and **run R** ``signoff sim signoff/mismatch.toml
 dropout_limit`` at each corner (20 samples each) on commit 220e5bc, before the driver's
-degeneration. The
-whole configuration has not yet been run on 18d9a64: its operating points fall to ngspice's
-transient fallback often enough that the run does not fit CI's time (doc/failures.rst, items 61
-and 64). D3 and D4 belong to the supply-rejection stage and stay open.
+degeneration. **Run T** is the whole configuration, ``signoff run signoff/ldo.toml``, on the
+circuits of commit c70ca0a, after the operating points were seeded from a solved point
+(doc/failures.rst, item 68), ldo_rev's XMB went back to 200 um with a coupling capacitor (item
+69) and ON gained 50 fF (item 70); where its figures differ from the earlier runs they are
+given below. D3 and D4 belong to the supply-rejection stage and stay open.
 
 .. list-table::
    :header-rows: 1
@@ -248,8 +249,10 @@ and 64). D3 and D4 belong to the supply-rejection stage and stay open.
      - Held. N from 10 to 26 (M7B 26 fingers of M7A's 1 um at l = 0.6 um), I1 = 8 uA; ldo_ilim
        then sets the current: 86.4 / 95.5 / 107.8 mA at VOUT = 1.1 V (ss_cold / tt / ff_hot), 90.0 / 98.5 / 112.1 mA into 10 mohm and 84.1 / 91.9 / 98.2 mA at 1.1 V with VIN at 1.4 V; the release from the short overshoots 10.8 / 15.2 / 20.0 mV (run Q). With the limit's output cut the driver reaches 1.66 / 1.99 / 2.71 x the limit at the corner's VIN and 1.41 / 1.50 / 1.57 x at 1.4 V (run Q). The
        larger driver gain took the V1 loop to 41.4 deg; M6 and its replicas now sit on 10 kohm
-       rppd units (failures item 60) and the phase margin is 48.8 deg worst (ff_hot, 0 mA,
-       22 uF, FB break) and 56.1 deg worst at the V1 break over the 36 points (run P).
+       rppd units (failures item 60). Run P read 48.8 deg worst from operating points that the
+       transient fallback left unsettled; with converged points run T found 38.8 deg (ff_hot,
+       0 mA, 22 uF) from ldo_rev's leak, and after its repair (item 69) 48.5 deg worst (ff_hot,
+       0 mA, 22 uF, FB break) over the 36 points (run T).
      - ilim bench: rows current_limit, short_circuit, current_limit_dropout, driver_reach,
        driver_reach_dropout; mismatch rows current_limit_mismatch, short_circuit_mismatch
    * - M2
@@ -260,8 +263,8 @@ and 64). D3 and D4 belong to the supply-rejection stage and stay open.
        VOUT; MPD is held off while SS is below one diode; an EN edge holds the ramp ~7 us, not
        the power-up timer's 60 us, and once SS is up a VIN step no longer sets the timer (items
        50, 52, 62). At no load the output falls 0.1 to 0.2 mV after an EN edge and up to 13.2 mV after a brown-out (ff_hot, 4.7 uF) after the edge. Under load it still falls
-       while the hold and the loop's recovery from V1's clamp pass: 11.9 to 37.7 mV after an EN edge at 50 mA, and after a brown-out at 3.3 V up to 584 mV (ff_hot, 4.7 uF; the thermal comparator pulses for 5 to 8 us as VIN steps back and sets the timer) (run Q). The row
-       softstart_dip (5 mV) stays in signoff/pending with these figures.
+       while the hold and the loop's recovery from V1's clamp pass: 11.9 to 37.7 mV after an EN edge at 50 mA, and after a brown-out at 3.3 V up to 584 mV (ff_hot, 4.7 uF; the thermal comparator pulses for 5 to 8 us as VIN steps back and sets the timer) (run Q). Run T: at no load 0.1 to 6.6 mV, 21.1 mV at ff_hot with 4.7 uF; at 50 mA 11.9 to 26.8 mV at tt and ss_cold, 138 and 584 mV at ff_hot. The row
+       softstart_dip (5 mV) stays in signoff/pending with run T's figures.
      - softstart bench: brown-out and EN low 100 us at 0 and 50 mA, both capacitors (row
        softstart_dip; 10 mA is run by ``make crossings-modes``)
    * - M3
@@ -294,7 +297,7 @@ and 64). D3 and D4 belong to the supply-rejection stage and stay open.
      - serious
      - ldo_rev: a comparator against a copy of VIN lifts VG to VOUT once VOUT passes VIN, and
        moves the well of Mp and of the limit's replica to VOUT (items 48, 49). Peak current out of
-       VIN: 18.4 / 27.4 / 37.7 mA (ff_hot / tt / ss_cold) with XMB at 600 um (run S; 66 to 74 mA with the 200 um of run Q, failures item 65) (run Q).
+       VIN: 18.4 / 27.4 / 37.7 mA (ff_hot / tt / ss_cold) with XMB at 600 um (run S; 66 to 74 mA with the 200 um of run Q, failures item 65). The 600 um device leaked from VG into VOUT at no load and cost the loop 10 deg (item 69); with 200 um and 2 pF from VIN to GA, so that GA falls with VIN, 20.9 / 26.7 / 30.4 mA (run T).
      - reverse bench, row reverse_current
    * - D2
      - Driver reach in dropout over mismatch: at ss_cold 1.4 V the 3-sigma part fails the dropout

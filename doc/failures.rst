@@ -466,3 +466,22 @@ extracted, ``signoff sim signoff/ldo.toml BENCH --corner C``, unless a line name
     26.0 deg at 50 mA, at the V1 break, which crosses near 21 MHz where the transistors' crosses
     at 4.7 MHz with 85.2 deg; with M6 fitted to V1 = 2.0 V it read 28.8 deg, to 1.6 V 26.7 deg,
     so the fit's range is not the cause; listed in signoff/pending.
+72. **The dropout benches cost a fifth of CI** (``signoff run signoff/ldo.toml`` and
+    ``signoff/mismatch.toml`` on c70ca0a): bench/dropout.sp and bench/dropout_limit.sp powered the
+    regulator up and stepped VIN in a 2 to 2.6 ms transient, ~5 minutes a run (13 400 time
+    points, a third of them rejected, 12 Newton iterations each); the mismatch bench runs 20
+    samples. Every figure of both is a static one. Fix: both read operating points, seeded by
+    bench/opguess.sp: VOUT at 50 mA at 1.8 and 1.4 V, the ground current at 1.8 V, and VOUT
+    held at 1.1 V and at 0 V through 100 S for the limit and the short; 2 s a run for the
+    dropout bench, 10 to 20 s a sample for the other. The dropout reads -0.0032 to -0.0034 %
+    as the transient did (-0.0033 %).
+73. **Phase margin at the crossings** (``signoff run signoff/crossings.toml`` on c70ca0a): the
+    V1 break reads 36.5 deg at ss_cold_hv (ss, -40 C, 3.3 V, 0.5 mA, both capacitors, crossing
+    near 2.4 MHz) and 41.2 deg at ff_cold_hv at 0.5 mA; the FB break holds 75 deg there. The
+    driver's N = 26 raised the V1 loop's gain; M6's 10 kohm degeneration (item 60) was sized at
+    the three sign-off corners, and cold with 3.3 V is past them. Not yet attempted; listed in
+    signoff/pending.
+74. **Quiescent current over mismatch** (``signoff run signoff/mismatch.toml`` on c70ca0a):
+    60.21 uA at tt, 3.3 V in one of 40 samples, against the 60 uA design target (52.14 uA the
+    lowest). The five mode blocks add their bias and the limit's level shift at no load, and no
+    existing branch has yet given that back. Listed in signoff/pending.

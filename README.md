@@ -58,6 +58,12 @@ takes Cc's bottom-plate capacitance off V1.
 
 ## Results
 
+**Run T** is `signoff run signoff/ldo.toml` on the circuits, benches and model of commit c70ca0a,
+2026-12-25: 19 min on this machine's 8 cores (spec 968 s, faults 171 s), with the five mode blocks
+in place and enabled; every row met but softstart_dip and model_phase_margin, which stand in
+`signoff/pending` with the fault that rides on the second. The tables below give run T's figures.
+The figures of the design before the modes came from the runs that follow.
+
 **Run C** is `signoff run signoff/ldo.toml` on commit 35b8cf9 (with `signoff/pending` then listing
 only the datasheet), 2026-12-24: SIGNOFF PASS, 14 min 41 s on this machine's 8 cores. **Run M** is `signoff sim signoff/ldo.toml model` on commit 1c69db9,
 which changed only the model and the benches' printing. **Run D** is the CI run (`.ci/run`, every
@@ -72,52 +78,53 @@ runs. "All corners" is the worst over tt, ss_cold (ss, 1.6 V, -40 C) and ff_hot 
 
 | Row | Limit | tt | All corners | Source | Status |
 |---|---|---|---|---|---|
-| regulation_typical: \|VOUT - 1.200 V\| after power-up, code 16 | <= 12 mV | 4.38 mV (0 mA, 22 uF) | (tt only) | extracted, run C | met |
-| regulation: the same at every corner | <= 12 mV | 4.38 mV | 4.58 mV (ff_hot, 0 mA, 22 uF) | extracted, run C | met |
-| trimmed_accuracy: after trim, 20 mismatch samples | <= 12 mV | 1.40 mV | 1.40 mV | extracted, run C | met |
-| untrimmed_spread: code 16, 27 C, 3 sigma about the mean | datasheet | -1.87 to +4.53 mV | -1.90 to +4.53 mV | extracted, run C | stretch, printed |
-| dropout at 50 mA, 1.4 V against 1.8 V | <= 1 % | -0.003 % | -0.003 % | extracted, run C | met |
-| phase_margin: 0 to 50 mA, 4.7 and 22 uF, breaks at FB and V1 | >= 45 deg | 56.5 deg (0 mA, 4.7 uF) | 55.2 deg (ff_hot, 0 mA, 22 uF) | extracted, run C | met |
-| noise: 10 Hz to 100 kHz at 10 mA | <= 80 uVrms | 34.8 uV | 36.1 uV (ff_hot, 4.7 uF) | extracted, run C | met |
-| noise_stretch | <= 60 uVrms | 34.8 uV | 36.1 uV | extracted, run C | met (stretch) |
-| psr_1k: 1 kHz, 50 mA, 1.8 V | >= 50 dB | 73.3 dB | 73.0 dB (ff_hot, 22 uF) | extracted, run C | met |
-| psr_100k | >= 40 dB | 27.7 dB | 26.1 dB (ss_cold, 4.7 uF) | extracted, run C | missed (stretch) |
-| load_step: 0.5 -> 50 -> 0.5 mA and a second step | <= 40 mV | 16.9 mV | 17.6 mV (ff_hot, 4.7 uF) | extracted, run C | met |
-| quiescent: no load, from a transient | <= 60 uA | 53.3 uA | (tt only) | extracted, run C | met |
-| model_load_step: model against transistors, worst of four steps | <= 20 % | 6.2 % (4.7 uF) | 7.6 % (ss_cold, 4.7 uF) | model and extracted, run M | met |
-| model_phase_margin (project row): the model's worst margin | >= 45 deg | 57.7 deg (4.7 uF) | 54.6 deg (ff_hot, 22 uF) | model, run M | met |
-| line_transient (project row): VIN 1.6 <-> 3.3 V in 10 us | <= 20 mV | 13.4 mV (50 mA) | 14.7 mV (ss_cold, 50 mA) | extracted, run L | met (stretch) |
+| regulation_typical: \|VOUT - 1.200 V\| after power-up, code 16 | <= 12 mV | 1.27 mV (0 mA, 4.7 uF) | (tt only) | extracted, run T | met |
+| regulation: the same at every corner | <= 12 mV | 1.27 mV | 1.29 mV (ss_cold, 0 mA, 4.7 uF) | extracted, run T | met |
+| trimmed_accuracy: after trim, 20 mismatch samples | <= 12 mV | 1.42 mV | 1.45 mV (ff_hot) | extracted, run T | met |
+| untrimmed_spread: code 16, 27 C, 3 sigma about the mean | datasheet | -1.87 to +4.43 mV | -1.91 to +4.44 mV | extracted, run T | stretch, printed |
+| dropout at 50 mA, 1.4 V against 1.8 V | <= 1 % | -0.005 % | -0.003 % (ss_cold) | extracted, run T | met |
+| phase_margin: 0 to 50 mA, 4.7 and 22 uF, breaks at FB and V1 | >= 45 deg | 58.3 deg (1 mA, 22 uF) | 48.5 deg (ff_hot, 0 mA, 22 uF) | extracted, run T | met |
+| noise: 10 Hz to 100 kHz at 10 mA | <= 80 uVrms | 34.8 uV | 36.1 uV (ff_hot, 4.7 uF) | extracted, run T | met |
+| noise_stretch | <= 60 uVrms | 34.8 uV | 36.1 uV | extracted, run T | met (stretch) |
+| psr_1k: 1 kHz, 50 mA, 1.8 V | >= 50 dB | 71.0 dB | 70.8 dB (ss_cold, 22 uF) | extracted, run T | met |
+| psr_100k | >= 40 dB | 28.4 dB | 26.9 dB (ss_cold, 4.7 uF) | extracted, run T | missed (stretch) |
+| load_step: 0.5 -> 50 -> 0.5 mA and a second step | <= 40 mV | 15.5 mV | 16.0 mV (ff_hot, 22 uF) | extracted, run T | met |
+| quiescent: no load, from a transient | <= 60 uA | 54.2 uA | (tt only) | extracted, run T | met |
+| model_load_step: model against transistors, worst of four steps | <= 20 % | 4.0 % (22 uF) | 4.6 % (ff_hot, 22 uF) | model and extracted, run T | met |
+| model_phase_margin (project row): the model's worst margin | >= 45 deg | 56.9 deg (4.7 uF) | 26.0 deg (ff_hot, 50 mA) | model, run T | missed, pending |
+| line_transient (project row): VIN 1.6 <-> 3.3 V in 10 us | <= 20 mV | 13.3 mV (50 mA) | 15.8 mV (ss_cold, 50 mA) | extracted, run T | met (stretch) |
 
-The modes (project rows of `signoff/ldo.toml`, every corner; single-bench runs, not the whole
-configuration: **run P** is the stability bench on aa19044, **run Q** the mode and line-step
-benches on 18d9a64, **run S** the reverse and enable benches on the commit after it, **run R**
-the mismatch rows of the limit and the dropout on 220e5bc; doc/design_review.rst names each):
+The modes (project rows of `signoff/ldo.toml`, every corner, from run T; **run R** is the
+mismatch rows of the limit and the dropout on 220e5bc, before ldo_rev and the enable latch last
+changed; doc/design_review.rst names the earlier single-bench runs P, Q and S):
 
 | Row | Limit | tt | All corners | Source | Status |
 |---|---|---|---|---|---|
-| phase_margin with the modes and N = 26 | >= 45 deg | 58.3 deg (1 mA) | 48.8 deg (ff_hot, 0 mA, 22 uF) | extracted, run P | met |
-| line_transient (project row): VIN 1.6 <-> 3.3 V in 10 us | <= 20 mV | 13.3 mV (50 mA) | 15.8 mV (ss_cold, 50 mA) | extracted, run Q | met |
-| current_limit: VOUT pulled to 1.1 V | 75 to 150 mA | 95.5 mA | 86.4 to 107.8 mA | extracted, run Q | met |
-| short_circuit: 10 mohm to VSS | 75 to 150 mA | 98.5 mA | 90.0 to 112.1 mA | extracted, run Q | met |
-| current_limit_dropout: at VIN 1.4 V | >= 55 mA | 91.9 mA | 84.1 mA (ss_cold) | extracted, run Q | met |
-| driver_reach / driver_reach_dropout: limit cut, over the limit | >= 1.35 x | 1.99 / 1.50 x | 1.66 / 1.41 x (ss_cold) | extracted, run Q | met |
-| limit_release: after the short | <= 40 mV | 15.2 mV | 20.0 mV (ff_hot) | extracted, run Q | met |
+| phase_margin with the modes and N = 26 | >= 45 deg | 58.3 deg (1 mA) | 48.5 deg (ff_hot, 0 mA, 22 uF) | extracted, run T | met |
+| line_transient (project row): VIN 1.6 <-> 3.3 V in 10 us | <= 20 mV | 13.3 mV (50 mA) | 15.8 mV (ss_cold, 50 mA) | extracted, run T | met |
+| current_limit: VOUT pulled to 1.1 V | 75 to 150 mA | 95.5 mA | 86.4 to 107.8 mA | extracted, run T | met |
+| short_circuit: 10 mohm to VSS | 75 to 150 mA | 98.5 mA | 90.0 to 112.1 mA | extracted, run T | met |
+| current_limit_dropout: at VIN 1.4 V | >= 55 mA | 91.9 mA | 84.1 mA (ss_cold) | extracted, run T | met |
+| driver_reach / driver_reach_dropout: limit cut, over the limit | >= 1.35 x | 1.99 / 1.50 x | 1.66 / 1.41 x (ss_cold) | extracted, run T | met |
+| limit_release: after the short | <= 40 mV | 15.2 mV | 20.0 mV (ff_hot) | extracted, run T | met |
 | current_limit_mismatch / short_circuit_mismatch: 20 samples, ss_cold | 75 to 150 mA | | 79.4 / 82.6 mA lowest | schematic driver, run R | met |
 | dropout_mismatch: 20 samples, ss_cold | <= 1 % | | -0.006 % worst | schematic driver, run R | met |
-| softstart_rise: 10 to 90 % | 0.36 to 1.0 ms | 0.600 ms | 0.564 to 0.602 ms | extracted, run Q | met |
-| inrush: above the load, 22 uF | <= 60 mA | 48.8 mA | 48.8 mA (tt) | extracted, run Q | met |
-| softstart_monotonic | <= 5 mV | 0.11 mV | 0.32 mV | extracted, run Q | met |
-| softstart_dip: after EN or a brown-out | <= 5 mV | 26.8 mV (50 mA, 4.7 uF) | 584 mV (ff_hot brown-out, 50 mA, 4.7 uF) | extracted, run Q | missed, pending |
-| en_rising / en_falling / en_hysteresis | <= 1.0 / >= 0.4 V / >= 50 mV | 0.708 / 0.579 V, 129 mV | ss_cold not run through | extracted, run S | pending (ss_cold) |
-| en_pin_current / shutdown_current | <= 1 uA | 0.107 / 0.073 uA | 0.482 / 0.411 uA (ff_hot) | extracted, run S | pending (ss_cold) |
-| discharge_time: 22 uF to 0.1 V | <= 30 ms | 6.88 ms | 3.32 ms (ff_hot); ss_cold not run through | extracted, run S | pending (ss_cold) |
-| reverse_current: VIN 1.8 -> 0 V in 1 us, 22 uF | <= 50 mA | 27.4 mA | 37.7 mA (ss_cold) | extracted, run S | met |
-| tsd_trip / tsd_release | 130 to 180 C / 15 to 35 C | 156.5 C / 27 C | 138.5 to 170.5 C / 27 C | extracted, run Q | met |
-| tsd_hold_above_release / tsd_hold_below_trip: 1 ms from the edge state | <= 0.5 flips | 0 | 0 | extracted, run Q | met |
+| softstart_rise: 10 to 90 % | 0.36 to 1.0 ms | 0.600 ms | 0.564 to 0.602 ms | extracted, run T | met |
+| inrush: above the load, 22 uF | <= 60 mA | 48.8 mA | 48.8 mA (tt) | extracted, run T | met |
+| softstart_monotonic | <= 5 mV | 0.09 mV | 0.30 mV (ff_hot) | extracted, run T | met |
+| softstart_dip: after EN or a brown-out | <= 5 mV | 26.8 mV (50 mA, 4.7 uF) | 584 mV (ff_hot brown-out, 50 mA, 4.7 uF) | extracted, run T | missed, pending |
+| en_rising / en_falling / en_hysteresis | <= 1.0 / >= 0.4 V / >= 50 mV | 0.708 / 0.579 V, 129 mV | 0.774 V (ff_hot) / 0.555 V (ff_hot), 94.8 mV (ss_cold) | extracted, run T | met |
+| en_pin_current / shutdown_current | <= 1 uA | 0.107 / 0.046 uA | 0.482 / 0.392 uA (ff_hot) | extracted, run T | met |
+| discharge_time: 22 uF to 0.1 V | <= 30 ms | 6.88 ms | 8.47 ms (ss_cold) | extracted, run T | met |
+| reverse_current: VIN 1.8 -> 0 V in 1 us, 22 uF | <= 50 mA | 26.7 mA | 30.4 mA (ss_cold) | extracted, run T | met |
+| tsd_trip / tsd_release | 130 to 180 C / 15 to 35 C | 156.5 C / 27 C | 138.5 to 170.5 C / 27 C | extracted, run T | met |
+| tsd_hold_above_release / tsd_hold_below_trip: 1 ms from the edge state | <= 0.5 flips | 0 | 0 | extracted, run T | met |
 
-The whole configuration and CI have not been run on the final commit: with the thermal comparator
-in place, most operating points need ngspice's gmin and source stepping or its transient
-fallback, and the trim bench alone outgrew CI's time (doc/failures.rst, items 61 and 64).
+Every operating-point bench starts Newton from bench/opguess.sp, the node voltages of a solved
+point at ss_cold and 50 mA (`make opguess`); without it the mode blocks sent most points through
+gmin and source stepping, and the trim bench alone outgrew CI's time (doc/failures.rst, items 64
+and 68). The nodesets are released before the solution, so each bench still finds its own DC
+point; rerun `make opguess` and commit the file after a change of the circuit's nodes.
 
 Run L is `signoff sim signoff/ldo.toml linestep` on 1c69db9; run C could not judge the
 line_transient row, whose bench fixes VIN at every corner, until the row gave that reason.
