@@ -20,7 +20,7 @@ Block diagram
 
    VREF (0.4 V) ─►┐ ldo_ea: PMOS-input folded cascode                                VIN
    FB ───────────►┤  pair ─► fold ─ M4B ─► V1 ─► ldo_drv ─► VG ─► ldo_pass: Mp ─────────► VOUT
-   IBIAS (1 uA) ─►┘  (PTAT PB, NB)   ▲         ▲   M6 steals I1   │     + 16 uA bleeder    │
+   IBIAS (1 uA) ─►┘  (PTAT PB, NB)   ▲         ▲   M6 steals I1   │     + 15 uA bleeder    │
                                     CFN        │   from M7A;      ├─► ldo_sense Ms1 (diode) │
                                      │         │   M7B = 10 M7A   └─► ldo_sense Ms2 (2 units)
                                      │         │                        │                  │
@@ -255,7 +255,7 @@ configuration SIGNOFF PASS) reproduced every figure of runs C, G, L and M to the
 The typical phase margin is the least at tt (0 mA, 4.7 uF). The least margin at any corner is at
 ff_hot, 0 mA, 22 uF; the least gain margin is at ss_cold, 50 mA, 4.7 uF. The PSR at 100 kHz misses
 the 40 dB stretch goal with 4.7 uF. The power-up error is largest with 22 uF at no load, where the
-start-up overshoot is still bleeding away through the 16 uA bleeder at the 2 ms read.
+start-up overshoot is still bleeding away through the 15 uA bleeder at the 2 ms read.
 
 Phase and gain margin over load and capacitor (run C, degrees and dB):
 
@@ -393,7 +393,7 @@ Clamps and pull-down
 A low clamp keeps V1 above about 0.59 V (tt), where M6 still controls the driver, so that V1
 recovers at once after an up-step. A high clamp acts once M6 would carry 3 I1, set by ratios of
 matched devices. A second copy of the high-clamp detector drives the pull-down MPD, which drains
-VOUT's overshoot after a release and during start-up. The 16 uA bleeder sets the pass device's
+VOUT's overshoot after a release and during start-up. The 15 uA bleeder sets the pass device's
 least current, and with it the zero-load output pole.
 
 Trim
@@ -484,7 +484,8 @@ Start-up
    load the overshoot is largest (18.6 mV at ff_hot) and bleeds away through the bleeder.
 
 Later work
-   Current limiting, soft start and thermal shutdown are not part of this macro.
+   The enable, soft start, current limit, thermal shutdown and reverse-current blocks are
+   schematics: their layout and their place in the behavioural model come later.
 
 Behavioural model
 -----------------
@@ -511,3 +512,9 @@ PSR at 100 kHz                   psr_100k_db           0.4 to 3.4 dB low
 
 The model is fitted at one operating temperature and supply per corner; its supply dependence is
 linear about that supply.
+
+Run M is on the design before the mode blocks, the N = 26 driver and M6's degeneration. On the
+present circuits (run T) the load step agrees within 3.0 to 4.6 %; the model's own margin reads
+55.1 to 63.4 deg at tt and ss_cold, but 26.0 deg at ff_hot at 50 mA, at its V1 break, against
+85.2 deg on the transistors, a disagreement not yet found (signoff/pending). The model holds none
+of the mode blocks.

@@ -483,5 +483,8 @@ extracted, ``signoff sim signoff/ldo.toml BENCH --corner C``, unless a line name
     signoff/pending.
 74. **Quiescent current over mismatch** (``signoff run signoff/mismatch.toml`` on c70ca0a):
     60.21 uA at tt, 3.3 V in one of 40 samples, against the 60 uA design target (52.14 uA the
-    lowest). The five mode blocks add their bias and the limit's level shift at no load, and no
-    existing branch has yet given that back. Listed in signoff/pending.
+    lowest). The five mode blocks take 1.4 uA at tt and 3.3 V (op with each block cut: enable
+    0.47, thermal 0.51, limit 0.27, reverse 0.09, soft start 0.04 uA). Fix: the bleeder, an
+    existing branch, from 16 to 15 NB units; the worst sample reads 58.36 uA
+    (``signoff sim signoff/mismatch.toml iq --corner tt --at vdd=3.3``), and the zero-load phase
+    margin, which the bleeder sets, 47.5 deg worst (ff_hot, 22 uF; it was 48.5).

@@ -26,7 +26,7 @@ configuration has not been run on the final commit. The datasheet is `doc/datash
 ```
  VREF (0.4 V) ─►┐ ldo_ea: PMOS-input folded cascode                                 VIN
  FB ───────────►┤  pair ─► fold ─ M4B ─► V1 ─► ldo_drv ─► VG ─► ldo_pass: Mp (1000 units) ─► VOUT ─► load, COUT
- IBIAS (1 uA) ─►┘  (PTAT PB, NB)    ▲         ▲  M6 on 10 kohm    │      + 16 uA bleeder            │
+ IBIAS (1 uA) ─►┘  (PTAT PB, NB)    ▲         ▲  M6 on 10 kohm    │      + 15 uA bleeder            │
                                   CFN         │  steals I1 from   ├─► ldo_sense Ms1 (diode on VG)  │
                                     │         │  M7A; M7B = 26 x  └─► ldo_sense Ms2 (2 units)      │
                                     │         │                         │                        │
@@ -131,7 +131,10 @@ line_transient row, whose bench fixes VIN at every corner, until the row gave th
 
 The model against the transistors, run M, over the three corners and both capacitors: load step
 3.4 to 7.6 % apart, phase margin within 2.1 deg, noise 4 to 9 % low, PSR at 1 kHz 4.9 to 6.9 dB
-low and at 100 kHz 0.4 to 3.4 dB low (doc/datasheet.rst, "Behavioural model").
+low and at 100 kHz 0.4 to 3.4 dB low (doc/datasheet.rst, "Behavioural model"). Run M predates the
+mode blocks and the N = 26 driver; on the present circuits (run T) the load step agrees within 3.0
+to 4.6 %, and the model's margin at ff_hot (26.0 deg at 50 mA against 85.2 deg on the transistors)
+is open in `signoff/pending`.
 
 Design targets of this stage (not locked rows):
 
