@@ -273,7 +273,7 @@ COUT, corner 0 mA             0.1 mA           0.5 mA           1 mA            
 Modes: electrical characteristics
 ---------------------------------
 
-Run T (``signoff run signoff/ldo.toml`` on the circuits of commit c70ca0a) on the five drawn
+Run T (the ``signoff run signoff/ldo.toml`` step of CI on a clean clone of 5d6546f) on the five drawn
 leaves extracted, with the mode blocks as schematics; min and max are over tt, ss_cold and
 ff_hot (doc/design_review.rst, "Review of the modes stage").
 
@@ -293,7 +293,7 @@ Current limit at VIN 1.4 V (mA)         VOUT pulled to 1.1 V                84.1
 Overshoot after a short (mV)            short removed, no load              10.8    15.2    20.0    T
 Thermal trip (C)                        temperature swept up                138.5   156.5   170.5   T
 Thermal hysteresis (C)                  trip less release                   27      27      27      T
-Reverse current, peak (mA)              VIN 1.8 to 0 V in 1 us, 22 uF       20.9    26.7    30.4    T
+Reverse current, peak (mA)              VIN 1.8 to 0 V in 1 us, 22 uF       20.9    26.7    27.5    T
 ======================================= =================================== ======= ======= ======= ====
 
 Typical performance curves
@@ -515,6 +515,6 @@ linear about that supply.
 
 Run M is on the design before the mode blocks, the N = 26 driver and M6's degeneration. On the
 present circuits (run T) the load step agrees within 3.0 to 4.6 %; the model's own margin reads
-55.1 to 63.4 deg at tt and ss_cold, but 26.0 deg at ff_hot at 50 mA, at its V1 break, against
+54.3 to 63.2 deg at tt and ss_cold, but 26.0 deg at ff_hot at 50 mA, at its V1 break, against
 85.2 deg on the transistors, a disagreement not yet found (signoff/pending). The model holds none
 of the mode blocks.

@@ -227,8 +227,8 @@ stability bench on commit aa19044, **run Q** the limit, reverse, thermal, soft-s
 line-step benches on commit 18d9a64, **run S** the reverse and enable benches on the commit
 after it (XMB widened, the enable bench's solver options), and **run R** ``signoff sim signoff/mismatch.toml
 dropout_limit`` at each corner (20 samples each) on commit 220e5bc, before the driver's
-degeneration. **Run T** is the whole configuration, ``signoff run signoff/ldo.toml``, on the
-circuits of commit c70ca0a, after the operating points were seeded from a solved point
+degeneration. **Run T** is the whole configuration, ``signoff run signoff/ldo.toml``, as CI runs it on a clean
+clone of commit 5d6546f, after the operating points were seeded from a solved point
 (doc/failures.rst, item 68), ldo_rev's XMB went back to 200 um with a coupling capacitor (item
 69) and ON gained 50 fF (item 70); where its figures differ from the earlier runs they are
 given below. D3 and D4 belong to the supply-rejection stage and stay open.
@@ -251,8 +251,8 @@ given below. D3 and D4 belong to the supply-rejection stage and stay open.
        larger driver gain took the V1 loop to 41.4 deg; M6 and its replicas now sit on 10 kohm
        rppd units (failures item 60). Run P read 48.8 deg worst from operating points that the
        transient fallback left unsettled; with converged points run T found 38.8 deg (ff_hot,
-       0 mA, 22 uF) from ldo_rev's leak, and after its repair (item 69) 48.5 deg worst (ff_hot,
-       0 mA, 22 uF, FB break) over the 36 points (run T).
+       0 mA, 22 uF) from ldo_rev's leak, and after its repair (item 69) and the bleeder's 15 units (item
+       74) 47.5 deg worst (ff_hot, 0 mA, 22 uF, FB break) over the 36 points (run T).
      - ilim bench: rows current_limit, short_circuit, current_limit_dropout, driver_reach,
        driver_reach_dropout; mismatch rows current_limit_mismatch, short_circuit_mismatch
    * - M2
@@ -297,7 +297,7 @@ given below. D3 and D4 belong to the supply-rejection stage and stay open.
      - serious
      - ldo_rev: a comparator against a copy of VIN lifts VG to VOUT once VOUT passes VIN, and
        moves the well of Mp and of the limit's replica to VOUT (items 48, 49). Peak current out of
-       VIN: 18.4 / 27.4 / 37.7 mA (ff_hot / tt / ss_cold) with XMB at 600 um (run S; 66 to 74 mA with the 200 um of run Q, failures item 65). The 600 um device leaked from VG into VOUT at no load and cost the loop 10 deg (item 69); with 200 um and 2 pF from VIN to GA, so that GA falls with VIN, 20.9 / 26.7 / 30.4 mA (run T).
+       VIN: 18.4 / 27.4 / 37.7 mA (ff_hot / tt / ss_cold) with XMB at 600 um (run S; 66 to 74 mA with the 200 um of run Q, failures item 65). The 600 um device leaked from VG into VOUT at no load and cost the loop 10 deg (item 69); with 200 um and 2 pF from VIN to GA, so that GA falls with VIN, 20.9 / 26.7 / 27.5 mA (run T).
      - reverse bench, row reverse_current
    * - D2
      - Driver reach in dropout over mismatch: at ss_cold 1.4 V the 3-sigma part fails the dropout

@@ -58,11 +58,20 @@ takes Cc's bottom-plate capacitance off V1.
 
 ## Results
 
-**Run T** is `signoff run signoff/ldo.toml` on the circuits, benches and model of commit c70ca0a,
-2026-12-25: 19 min on this machine's 8 cores (spec 968 s, faults 171 s), with the five mode blocks
-in place and enabled; every row met but softstart_dip and model_phase_margin, which stand in
+**Run T** is the `signoff run signoff/ldo.toml` step of `.ci/run` in a clean clone of commit
+5d6546f (an empty HOME, a copy of the shared folder beside it), 2026-12-25: 19 min 16 s on this
+machine's 8 cores (spec 1001 s, faults 149 s), with the five mode blocks in place and enabled; every row met but softstart_dip and model_phase_margin, which stand in
 `signoff/pending` with the fault that rides on the second. The tables below give run T's figures.
 The figures of the design before the modes came from the runs that follow.
+
+**Run U** is `.ci/run` in a clean clone of commit 4d27827, the same circuits as run T (an empty
+HOME, a copy of the shared folder beside it), 2026-12-25: exit 0 in 37 min 58 s on this
+machine's 8 cores, of which three ran `make crossings-modes` alongside for the whole run; 293
+tests passed; ldo SIGNOFF OPEN (its pending rows above), the five drawn leaves SIGNOFF PASS,
+crossings SIGNOFF OPEN (the phase margin at two cold crossings at 3.3 V, pending), mismatch
+SIGNOFF PASS. Unshared, the ldo step took 19 min 16 s (run T) and the leaves, crossings and
+mismatch steps about 10 min on c70ca0a, so CI takes about 30 min on 8 cores, above the 25 min
+aimed at; its CPU time is about 3 hours, within 120 min on 2 cores only with little to spare.
 
 **Run C** is `signoff run signoff/ldo.toml` on commit 35b8cf9 (with `signoff/pending` then listing
 only the datasheet), 2026-12-24: SIGNOFF PASS, 14 min 41 s on this machine's 8 cores. **Run M** is `signoff sim signoff/ldo.toml model` on commit 1c69db9,
@@ -82,33 +91,34 @@ runs. "All corners" is the worst over tt, ss_cold (ss, 1.6 V, -40 C) and ff_hot 
 | regulation: the same at every corner | <= 12 mV | 1.27 mV | 1.29 mV (ss_cold, 0 mA, 4.7 uF) | extracted, run T | met |
 | trimmed_accuracy: after trim, 20 mismatch samples | <= 12 mV | 1.42 mV | 1.45 mV (ff_hot) | extracted, run T | met |
 | untrimmed_spread: code 16, 27 C, 3 sigma about the mean | datasheet | -1.87 to +4.43 mV | -1.91 to +4.44 mV | extracted, run T | stretch, printed |
-| dropout at 50 mA, 1.4 V against 1.8 V | <= 1 % | -0.005 % | -0.003 % (ss_cold) | extracted, run T | met |
-| phase_margin: 0 to 50 mA, 4.7 and 22 uF, breaks at FB and V1 | >= 45 deg | 58.3 deg (1 mA, 22 uF) | 48.5 deg (ff_hot, 0 mA, 22 uF) | extracted, run T | met |
+| dropout at 50 mA, 1.4 V against 1.8 V | <= 1 % | -0.003 % | -0.003 % (ss_cold) | extracted, run T | met |
+| phase_margin: 0 to 50 mA, 4.7 and 22 uF, breaks at FB and V1 | >= 45 deg | 58.3 deg (1 mA, 22 uF) | 47.5 deg (ff_hot, 0 mA, 22 uF) | extracted, run T | met |
 | noise: 10 Hz to 100 kHz at 10 mA | <= 80 uVrms | 34.8 uV | 36.1 uV (ff_hot, 4.7 uF) | extracted, run T | met |
 | noise_stretch | <= 60 uVrms | 34.8 uV | 36.1 uV | extracted, run T | met (stretch) |
 | psr_1k: 1 kHz, 50 mA, 1.8 V | >= 50 dB | 71.0 dB | 70.8 dB (ss_cold, 22 uF) | extracted, run T | met |
 | psr_100k | >= 40 dB | 28.4 dB | 26.9 dB (ss_cold, 4.7 uF) | extracted, run T | missed (stretch) |
 | load_step: 0.5 -> 50 -> 0.5 mA and a second step | <= 40 mV | 15.5 mV | 16.0 mV (ff_hot, 22 uF) | extracted, run T | met |
-| quiescent: no load, from a transient | <= 60 uA | 54.2 uA | (tt only) | extracted, run T | met |
+| quiescent: no load, from a transient | <= 60 uA | 53.1 uA | (tt only) | extracted, run T | met |
 | model_load_step: model against transistors, worst of four steps | <= 20 % | 4.0 % (22 uF) | 4.6 % (ff_hot, 22 uF) | model and extracted, run T | met |
-| model_phase_margin (project row): the model's worst margin | >= 45 deg | 56.9 deg (4.7 uF) | 26.0 deg (ff_hot, 50 mA) | model, run T | missed, pending |
+| model_phase_margin (project row): the model's worst margin | >= 45 deg | 56.2 deg (4.7 uF) | 26.0 deg (ff_hot, 50 mA) | model, run T | missed, pending |
 | line_transient (project row): VIN 1.6 <-> 3.3 V in 10 us | <= 20 mV | 13.3 mV (50 mA) | 15.8 mV (ss_cold, 50 mA) | extracted, run T | met (stretch) |
 
-The modes (project rows of `signoff/ldo.toml`, every corner, from run T; **run R** is the
-mismatch rows of the limit and the dropout on 220e5bc, before ldo_rev and the enable latch last
-changed; doc/design_review.rst names the earlier single-bench runs P, Q and S):
+The modes (project rows of `signoff/ldo.toml`, every corner, from run T, and of
+`signoff/mismatch.toml` from run U; doc/design_review.rst names the earlier single-bench runs P, Q,
+R and S):
 
 | Row | Limit | tt | All corners | Source | Status |
 |---|---|---|---|---|---|
-| phase_margin with the modes and N = 26 | >= 45 deg | 58.3 deg (1 mA) | 48.5 deg (ff_hot, 0 mA, 22 uF) | extracted, run T | met |
+| phase_margin with the modes and N = 26 | >= 45 deg | 58.3 deg (1 mA) | 47.5 deg (ff_hot, 0 mA, 22 uF) | extracted, run T | met |
 | line_transient (project row): VIN 1.6 <-> 3.3 V in 10 us | <= 20 mV | 13.3 mV (50 mA) | 15.8 mV (ss_cold, 50 mA) | extracted, run T | met |
 | current_limit: VOUT pulled to 1.1 V | 75 to 150 mA | 95.5 mA | 86.4 to 107.8 mA | extracted, run T | met |
 | short_circuit: 10 mohm to VSS | 75 to 150 mA | 98.5 mA | 90.0 to 112.1 mA | extracted, run T | met |
 | current_limit_dropout: at VIN 1.4 V | >= 55 mA | 91.9 mA | 84.1 mA (ss_cold) | extracted, run T | met |
 | driver_reach / driver_reach_dropout: limit cut, over the limit | >= 1.35 x | 1.99 / 1.50 x | 1.66 / 1.41 x (ss_cold) | extracted, run T | met |
 | limit_release: after the short | <= 40 mV | 15.2 mV | 20.0 mV (ff_hot) | extracted, run T | met |
-| current_limit_mismatch / short_circuit_mismatch: 20 samples, ss_cold | 75 to 150 mA | | 79.4 / 82.6 mA lowest | schematic driver, run R | met |
-| dropout_mismatch: 20 samples, ss_cold | <= 1 % | | -0.006 % worst | schematic driver, run R | met |
+| current_limit_mismatch / short_circuit_mismatch: 20 samples, ss_cold, operating points | 75 to 150 mA | | 80.4 / 83.5 mA lowest | extracted, run U | met |
+| dropout_mismatch: 20 samples, ss_cold | <= 1 % | | -0.0006 % worst | extracted, run U | met |
+| tsd_no_trip_mismatch: 20 samples, ss_cold and ff_hot | >= 125 C | | 136.5 C lowest trip | run U | met |
 | softstart_rise: 10 to 90 % | 0.36 to 1.0 ms | 0.600 ms | 0.564 to 0.602 ms | extracted, run T | met |
 | inrush: above the load, 22 uF | <= 60 mA | 48.8 mA | 48.8 mA (tt) | extracted, run T | met |
 | softstart_monotonic | <= 5 mV | 0.09 mV | 0.30 mV (ff_hot) | extracted, run T | met |
@@ -116,7 +126,7 @@ changed; doc/design_review.rst names the earlier single-bench runs P, Q and S):
 | en_rising / en_falling / en_hysteresis | <= 1.0 / >= 0.4 V / >= 50 mV | 0.708 / 0.579 V, 129 mV | 0.774 V (ff_hot) / 0.555 V (ff_hot), 94.8 mV (ss_cold) | extracted, run T | met |
 | en_pin_current / shutdown_current | <= 1 uA | 0.107 / 0.046 uA | 0.482 / 0.392 uA (ff_hot) | extracted, run T | met |
 | discharge_time: 22 uF to 0.1 V | <= 30 ms | 6.88 ms | 8.47 ms (ss_cold) | extracted, run T | met |
-| reverse_current: VIN 1.8 -> 0 V in 1 us, 22 uF | <= 50 mA | 26.7 mA | 30.4 mA (ss_cold) | extracted, run T | met |
+| reverse_current: VIN 1.8 -> 0 V in 1 us, 22 uF | <= 50 mA | 26.7 mA | 27.5 mA (ss_cold) | extracted, run T | met |
 | tsd_trip / tsd_release | 130 to 180 C / 15 to 35 C | 156.5 C / 27 C | 138.5 to 170.5 C / 27 C | extracted, run T | met |
 | tsd_hold_above_release / tsd_hold_below_trip: 1 ms from the edge state | <= 0.5 flips | 0 | 0 | extracted, run T | met |
 
@@ -140,12 +150,12 @@ Design targets of this stage (not locked rows):
 
 | Target | Figure | Met |
 |---|---|---|
-| phase margin >= 55 deg at every corner | 55.2 deg worst (ff_hot, 0 mA, 22 uF), run C | yes |
-| phase margin >= 55 deg at every crossing | 53.3 deg worst (ff, 85 C, 1.6 V, 0 mA, 22 uF; signoff/crossings.toml, run B on 29235c7) | no |
-| phase margin >= 55 deg over 20 mismatch samples, 0 mA, 1.8 and 3.3 V | 52.5 deg worst (tt, 1.8 V, 4.7 uF; signoff/mismatch.toml, run B) | no |
-| gain margin >= 10 dB | 15.4 dB worst at the corners (run C), 12.6 dB at the crossings (`make crossings` on fa13410) | yes |
-| no-load current <= 54 uA at tt | 53.3 uA, run C | yes |
-| no-load current <= 60 uA in every mismatch sample, 1.8 and 3.3 V | 51.3 to 58.4 uA, run B | yes |
+| phase margin >= 55 deg at every corner | 47.5 deg worst (ff_hot, 0 mA, 22 uF), run T | no |
+| phase margin >= 55 deg at every crossing | 36.5 deg worst (ss_cold_hv, 0.5 mA, V1 break), run U; 53.3 deg before the modes (run B) | no |
+| phase margin >= 55 deg over 20 mismatch samples, 0 mA, 1.8 and 3.3 V | 58.1 deg worst, run U | yes |
+| gain margin >= 10 dB | 11.2 dB worst at the corners (ss_cold, 50 mA, 4.7 uF; run T), 9.0 dB at the crossings (ff_cold_hv, 50 mA, 4.7 uF; run U) | no |
+| no-load current <= 54 uA at tt | 53.1 uA, run T | yes |
+| no-load current <= 60 uA in every mismatch sample, 1.8 and 3.3 V | 51.0 to 58.4 uA, run U | yes |
 | power-up error <= 9.6 mV | 4.58 mV worst at the corners (run C), 6.53 mV at the crossings (run B) | yes |
 
 The drawn leaves' own rows (run B, circuits unchanged since): amplifier gain 87.3 dB worst (>= 60),
