@@ -421,3 +421,308 @@ bleeder and the active pull-down remove the overshoot's charge. Three more phase
 1.2 deg of the limit: ff_cold_hv at 0 mA, 4.7 uF (45.8 deg, V1 break), split_rw_cb_ss at 0 mA,
 4.7 uF (46.1 deg, V1 break) and ff_hot_lv at 0.1 mA, 22 uF (46.1 deg, FB break).
 
+Mode benches
+------------
+
+``bench/crossings_modes -b enable -b ilim -b tsd -b tsd_trip -b reverse -b trim_open`` on commit
+4d27827 (the circuits of the CI run, run U in the README), 2026-12-25, 43 min on 3 cores: every
+mode bench but the soft start, at all twelve crossings, each judged against its own rows of
+signoff/ldo.toml. The soft-start bench was not run at the crossings (about 3 CPU-hours); it is
+still to be run with ``make crossings-modes``. No figure that was printed is past its limit. What
+could not be read:
+
+- enable: the bench stopped with "timestep too small" at VIN as EN crossed its threshold at
+  ff_hot_lv (13.50 ms), sf_cold_lv (15.41 ms) and ss_pass_bcs (13.77 ms), as it once did at
+  ss_cold (doc/failures.rst, items 63 and 70); at ss_hot_lv VOUT never fell below 0.1 V after EN
+  went low, so the discharge time and the figures after it were not printed;
+- tsd_trip: at ff_pass_wcs and split_rw_cb_ff the swept-down release was not found, so neither
+  trip nor release was printed there;
+- tsd: its end-state figures are printed as ranges over the bench's two cases, which the script
+  reads as unparsed; its rows were read.
+
+Reverse current is highest at ff_cold_hv (43.4 mA, limit 50) and sf_cold_lv (36.8 mA); the
+driver's reach in dropout is least at ss_hot_lv (1.365 x, limit 1.35).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold_hv
+     - ss_hot_lv
+     - ff_hot_lv
+     - ff_cold_hv
+     - sf_cold_lv
+     - fs_hot_hv
+     - ss_pass_bcs
+     - ff_pass_wcs
+     - split_rw_cb_ss
+     - split_rb_cw_ss
+     - split_rw_cb_ff
+     - split_rb_cw_ff
+   * - en_rising
+     - at most 1 V
+     - 0.9132
+     - -
+     - -
+     - 0.8225
+     - -
+     - 0.7897
+     - -
+     - 0.774
+     - 0.7603
+     - 0.7604
+     - 0.7739
+     - 0.774
+   * - en_falling
+     - at least 0.4 V
+     - 0.7371
+     - -
+     - -
+     - 0.6474
+     - -
+     - 0.5721
+     - -
+     - 0.5544
+     - 0.6661
+     - 0.6656
+     - 0.5546
+     - 0.5544
+   * - en_hysteresis
+     - at least 50 mV
+     - 176.1
+     - -
+     - -
+     - 175
+     - -
+     - 217.7
+     - -
+     - 219.6
+     - 94.2
+     - 94.85
+     - 219.3
+     - 219.6
+   * - en_pin_current
+     - at most 1 uA
+     - 0.6058
+     - -
+     - -
+     - 0.7861
+     - -
+     - 0.454
+     - -
+     - 0.4821
+     - 0.06878
+     - 0.06878
+     - 0.4821
+     - 0.4821
+   * - shutdown_current
+     - at most 1 uA
+     - 0.003784
+     - -
+     - -
+     - 0.02437
+     - -
+     - 0.1232
+     - -
+     - 0.4055
+     - 0.00216
+     - 0.002164
+     - 0.3912
+     - 0.4063
+   * - discharge_time
+     - at most 30 ms
+     - 2.555
+     - -
+     - -
+     - 2.143
+     - -
+     - 3.471
+     - -
+     - 3.324
+     - 8.471
+     - 8.47
+     - 3.324
+     - 3.324
+   * - reverse_current
+     - at most 50 mA
+     - 27.52
+     - 12.64
+     - 20.91
+     - 43.42
+     - 36.77
+     - 16.97
+     - 35.9
+     - 17.86
+     - 26.73
+     - 33.5
+     - 20.72
+     - 17.92
+   * - current_limit
+     - 75 to 150 mA
+     - 93.28 to 93.28
+     - 96.84 to 96.84
+     - 101.3 to 101.3
+     - 98.27 to 98.27
+     - 88.38 to 88.38
+     - 105.1 to 105.1
+     - 89.66 to 89.66
+     - 103.5 to 103.5
+     - 86.43 to 86.43
+     - 89.66 to 89.66
+     - 103.5 to 103.5
+     - 107.8 to 107.8
+   * - short_circuit
+     - 75 to 150 mA
+     - 97.78 to 97.78
+     - 101.5 to 101.5
+     - 105.6 to 105.6
+     - 102.8 to 102.8
+     - 91.93 to 91.93
+     - 109.3 to 109.3
+     - 93.53 to 93.53
+     - 107.7 to 107.7
+     - 89.98 to 89.98
+     - 93.53 to 93.53
+     - 107.7 to 107.7
+     - 112.1 to 112.1
+   * - limit_release
+     - at most 40 mV
+     - 10.27
+     - 17.27
+     - 19.28
+     - 11.03
+     - 11.12
+     - 19.18
+     - 12.47
+     - 17.75
+     - 11.36
+     - 11.94
+     - 18.09
+     - 19.65
+   * - current_limit_dropout
+     - at least 55 mA
+     - 84.12
+     - 93.49
+     - 98.18
+     - 88.45
+     - 86.42
+     - 95.08
+     - 87.21
+     - 94.33
+     - 84.12
+     - 87.21
+     - 94.33
+     - 98.18
+   * - driver_reach
+     - at least 1.35 x
+     - 2.322
+     - 1.747
+     - 1.988
+     - 2.626
+     - 1.796
+     - 2.55
+     - 1.822
+     - 2.482
+     - 1.664
+     - 1.822
+     - 2.482
+     - 2.708
+   * - driver_reach_dropout
+     - at least 1.35 x
+     - 1.41
+     - 1.365
+     - 1.571
+     - 1.629
+     - 1.548
+     - 1.432
+     - 1.489
+     - 1.514
+     - 1.41
+     - 1.489
+     - 1.514
+     - 1.571
+   * - tsd_trip
+     - 130 to 180 C
+     - 168.5 to 168.5
+     - 170.5 to 170.5
+     - 141.5 to 141.5
+     - 138.5 to 138.5
+     - 147.5 to 147.5
+     - 162.5 to 162.5
+     - 175.5 to 175.5
+     - -
+     - 170.5 to 170.5
+     - 175.5 to 175.5
+     - -
+     - 138.5 to 138.5
+   * - tsd_release
+     - 15 to 35 C
+     - 29 to 29
+     - 27 to 27
+     - 26 to 26
+     - 27 to 27
+     - 27 to 27
+     - 27 to 27
+     - 26 to 26
+     - -
+     - 27 to 27
+     - 26 to 26
+     - -
+     - 27 to 27
+   * - tsd_hold_above_release
+     - at most 0.5 edges
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - tsd_hold_below_trip
+     - at most 0.5 edges
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - trim_open
+     - at most 0.5 mV
+     - 0.0003875
+     - 1.124e-06
+     - 1.274e-05
+     - 0.0003883
+     - 6.606e-07
+     - 5.527e-05
+     - 1.422e-05
+     - 6.62e-08
+     - 0.0001003
+     - 1.422e-05
+     - 6.62e-08
+     - 2.051e-05
+   * - trim_open_current
+     - at most 1 uA
+     - 1.108e-06
+     - 5.684e-08
+     - 2.043e-07
+     - 2.302e-06
+     - 6.928e-08
+     - 2.132e-08
+     - 6.573e-08
+     - 1.066e-07
+     - 5.933e-07
+     - 6.573e-08
+     - 1.066e-07
+     - 2.274e-07
