@@ -488,3 +488,10 @@ extracted, ``signoff sim signoff/ldo.toml BENCH --corner C``, unless a line name
     existing branch, from 16 to 15 NB units; the worst sample reads 58.36 uA
     (``signoff sim signoff/mismatch.toml iq --corner tt --at vdd=3.3``), and the zero-load phase
     margin, which the bleeder sets, 47.5 deg worst (ff_hot, 22 uF; it was 48.5).
+75. **Mode benches that gave no figure at the crossings** (``bench/crossings_modes`` without the
+    soft start, on 4d27827; doc/crossings.rst, "Mode benches"): the enable bench stopped with
+    "timestep too small" at VIN as EN crossed its threshold at ff_hot_lv, sf_cold_lv and
+    ss_pass_bcs, the same stop that 50 fF on ON cured at the three sign-off corners (item 70);
+    at ss_hot_lv VOUT did not fall below 0.1 V after EN went low, so no discharge time; at
+    ff_pass_wcs and split_rw_cb_ff the thermal bench's downward sweep found no release. Causes not
+    yet found; not fixed.
