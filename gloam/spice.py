@@ -56,12 +56,17 @@ def run(deck_text, folder, name, timeout=900, osdi=None):
         if low.startswith("error") or "simulation interrupted" in low or "timestep too small" in low \
                 or "aborted" in low or low.startswith("doanalyses"):
             raise SpiceError(f"ngspice reported '{line.strip()}' on {deck}; see {log}")
-    figures = {}
+    return figures(text)
+
+
+def figures(text):
+    """{figure: text value} of every "name = value" line of a log, the last one of each name."""
+    found = {}
     for line in text.splitlines():
         m = FIGURE.match(line.strip())
         if m:
-            figures[m.group(1)] = m.group(2)
-    return figures
+            found[m.group(1)] = m.group(2)
+    return found
 
 
 def printed(text):

@@ -7,15 +7,25 @@ import pytest
 
 from gloam import trim
 
+from gloam import spice
+
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "trim"
+
+
+def rows(name):
+    lines = [line for line in (CASES / name).read_text().splitlines() if not line.startswith("#")]
+    names = lines[0].split(",")
+    return [dict(zip(names, line.split(","))) for line in lines[1:]]
 
 
 def test_table_is_the_netlists():
-    # the table typed into the procedure equals the one the divider's netlist states
+    # the case table, the netlist's header and the procedure's table are one table
+    table = tuple(float(row["ratio"]) for row in rows("divider_table.csv"))
     text = (ROOT / "circuit" / "ldo_div.sp").read_text()
     found = dict((int(c), float(r)) for c, r in re.findall(r"c(\d\d) (0\.\d+)", text))
-    assert len(found) == 32
-    assert tuple(found[c] for c in range(32)) == trim.RATIOS
+    assert len(table) == len(found) == 32
+    assert tuple(found[c] for c in range(32)) == table == trim.RATIOS
 
 
 def test_known_table_steps():
@@ -35,11 +45,16 @@ def plant(vfb):
     return read, calls
 
 
-@pytest.mark.parametrize("offset_mv, expect", [(+3.0, 14), (-3.0, 17), (+1.0, 15), (-1.0, 16)])
-def test_reading_high_and_low_give_the_right_codes(offset_mv, expect):
-    # VFB = 0.4 V + offset/3: a positive offset lifts VOUT, so a lower code is needed. At code 16 the
-    # untrimmed output is 1.20125 V + offset: +3 mV needs -4.25 mV (code 14, -0.75 mV), -3 mV needs
-    # +1.75 mV (code 17, +0.75 mV), +1 mV needs -2.25 mV (code 15), -1 mV leaves code 16 (+0.25 mV).
+def test_readings_err_both_ways():
+    offsets = [float(row["offset_mv"]) for row in rows("readings.csv")]
+    assert len(offsets) == 4 and min(offsets) < 0 < max(offsets)
+
+
+@pytest.mark.parametrize("case", rows("readings.csv"), ids=lambda row: row["offset_mv"] + " mV")
+def test_reading_high_and_low_give_the_right_codes(case):
+    # VFB = 0.4 V + offset/3: +3 mV needs -4.25 mV (code 14, -0.75 mV), -3 mV needs +1.75 mV
+    # (code 17, +0.75 mV), +1 mV needs -2.25 mV (code 15), -1 mV leaves code 16 (+0.25 mV)
+    offset_mv, expect = float(case["offset_mv"]), int(case["code"])
     vfb = 0.4 + offset_mv * 1e-3 / 3
     read, calls = plant(vfb)
     r = trim.trim(read)
@@ -93,3 +108,13 @@ def test_garbled_verification_raises():
         return "1.2100" if code == 16 else "volts?"
     with pytest.raises(trim.TrimError, match="not a number"):
         trim.trim(read)
+
+
+@pytest.mark.parametrize("log, says", [("ngspice_missing.log", "missing"),
+                                       ("ngspice_garbled.log", "no plausible output voltage")])
+def test_reading_as_ngspice_prints_it_raises(log, says):
+    # ngspice 45 prints an empty value for a vector that is no number, and reads v(c) of a net that
+    # does not exist as the speed of light
+    figures = spice.figures((CASES / log).read_text())
+    with pytest.raises(trim.TrimError, match=says):
+        trim.trim(lambda code: figures.get("vout_0"))
