@@ -2,17 +2,27 @@
 .include $ROOT/circuit/ldo_top.sp
 .include $ROOT/circuit/wireload.sp
 .include $ROOT/bench/fixture.sp
-VSUP VS 0 PWL(0 0 10u 0 110u {vdd})
+.include $ROOT/bench/optran.sp
+.include $ROOT/bench/opguess.sp
+VSUP VS 0 DC {vdd}
 XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code=16 cout=4.7u
 XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_top
+
+* a transient from the operating point, so that a metastable state left by the solver shows as
+* drift; the fixture's 1 uA bias comes from vin and is counted
 .control
 set num_threads=1
-tran 0.5u 8m 0 5u
-* averaged over the last 200 us because the pass device stays off, and the current reads low,
-* until the start-up overshoot has bled away. the fixture's 1 uA bias comes from vin and is counted.
-meas tran iq_avg avg i(vsup) from=7.8m to=8m
+tran 1u 300u 0 5u
+if abs(v(vout)[0] - 1.2) > 0.05
+  echo "operating point off regulation: vout = $&v(vout)[0]"
+  quit 1
+end
+meas tran iq_avg avg i(vsup) from=200u to=300u
+meas tran iq_early avg i(vsup) from=0 to=100u
 let iq_ua = -iq_avg*1e6
+let iq_drift_ua = (iq_early - iq_avg)*1e6
 echo "iq_ua = $&iq_ua"
-meas tran vout_v find v(vout) at=8m
+echo "iq_drift_ua = $&iq_drift_ua"
+meas tran vout_v find v(vout) at=300u
 .endc
 .end

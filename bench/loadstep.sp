@@ -2,14 +2,25 @@
 .include $ROOT/circuit/ldo_top.sp
 .include $ROOT/circuit/wireload.sp
 .include $ROOT/bench/fixture.sp
-VSUP VS 0 PWL(0 0 10u 0 110u {vdd})
+.include $ROOT/bench/optran.sp
+.include $ROOT/bench/opguess.sp
+VSUP VS 0 DC {vdd}
 XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code=16 cout={cout}
 XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_top
-* 1 us edges, and a second step 100 us after the release while its overshoot still decays
-ILOAD VOUT 0 PWL(0 0 200u 0 300u 0.5m 2m 0.5m 2.001m 50m 3m 50m 3.001m 0.5m 3.1m 0.5m 3.101m 50m 3.6m 50m 3.601m 0.5m 4.2m 0.5m)
+
+* from the operating point at 0.5 mA; 1 us edges, and a second step 100 us after the release
+* while its overshoot still decays
+ILOAD VOUT 0 PWL(0 0.5m 50u 0.5m 51u 50m 1.05m 50m 1.051m 0.5m 1.15m 0.5m 1.151m 50m 1.65m 50m
++ 1.651m 0.5m 2.25m 0.5m)
+
 .control
 set num_threads=1
-tran 0.2u 4.2m 0 1u
+op
+if abs(v(vout) - 1.2) > 0.05
+  echo "operating point off regulation: vout = $&v(vout)"
+  quit 1
+end
+tran 0.2u 2.25m 0 1u
 wrdata loadstep.txt v(vout)
 .endc
 .end

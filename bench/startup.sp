@@ -9,7 +9,7 @@ XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_top
 RLOAD VOUT 0 {iload > 0 ? 1.2/iload : 1e12}
 .control
 set num_threads=1
-tran 0.5u 2.11m 0 2u
+tran 0.5u 2.11m 0 5u
 wrdata startup.txt v(vout) v(vin)
 meas tran vout_final_v find v(vout) at=2.11m
 .endc

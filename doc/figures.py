@@ -221,7 +221,7 @@ def linestep():
         folder = run.folder(iload=load)
         t, (vout, vin) = measure.read_wave(str(folder / "linestep.txt"), 2)
         got = figures_of(folder, "post.log")
-        shown = t >= 1.45e-3
+        shown = t >= 0
         if load == 0.0:
             top.plot(t[shown] * 1e3, vin[shown], color="0.5", lw=1)
         label = f"{load_name(load)}: {got.get('line_up_mv', np.nan):.1f} mV up, {got.get('line_down_mv', np.nan):.1f} mV down"
@@ -307,7 +307,8 @@ def loadstep_model():
     errors = []
     for row, cout in zip(axes, COUTS):
         run = runs["tt", cout]
-        for axis, (when, kind, k) in zip(row, ((2e-3, "up-step", 0), (3e-3, "release", 1))):
+        for axis, (when, kind, k) in zip(row, ((measure.LOADSTEP_UPS[0], "up-step", 0),
+                                                   (measure.LOADSTEP_DOWNS[0], "release", 1))):
             for side, style, color in (("transistors", "-", "0.2"), ("model", "--", "C3")):
                 t, vout = run.loadstep(side)
                 shown = (t >= when - 5e-6) & (t <= when + 60e-6)
@@ -320,7 +321,8 @@ def loadstep_model():
         row[0].set_ylabel("VOUT - 1.200 V (mV)")
         model, transistors = run.steps("model"), run.steps("transistors")
         errors.append(f"{cap_name(cout)}: loadstep_err_pct {run.figures['loadstep_err_pct']:.1f} % over four steps, "
-                      f"the second pair at 3.101 and 3.601 ms {model[2]:.2f} and {model[3]:.2f} mV on the model, "
+                      f"the second pair at {measure.LOADSTEP_UPS[1] * 1e3:g} and {measure.LOADSTEP_DOWNS[1] * 1e3:g} ms "
+                      f"{model[2]:.2f} and {model[3]:.2f} mV on the model, "
                       f"{transistors[2]:.2f} and {transistors[3]:.2f} mV on the transistors")
     for axis in axes[1]:
         axis.set_xlabel("time after the step (us)")

@@ -12,8 +12,8 @@ figures that the specification judges:
 - softstart: VOUT 10 to 90 % of its value at t_read after the soft start begins (rise_ms), the
   largest current from VIN above the load's during it (inrush_ma), the largest fall of VOUT below
   its own running peak before t_read (fall_mv: zero for a monotonic rise), its rise above the value
-  at t_read (overshoot_mv), and, for each restart edge (EN back high, VIN back up), how far VOUT
-  falls below its value at that edge (dip_mv).
+  at t_read (overshoot_mv), and, for each named restart edge (EN back high, VIN back up), how far
+  VOUT falls below its value at that edge (dip_NAME_mv, and the largest as dip_mv).
 - linestep: the largest excursion of VOUT on the rising and on the falling VIN edge, each referred to
   VOUT just before its edge (line_up_mv, line_down_mv), and the larger of the two (linestep_dv_mv).
 """
@@ -26,6 +26,11 @@ import numpy as np
 from gloam.wrdata import in_run_folder, read_table
 
 VNOM = 1.200
+
+# edges of bench/loadstep.sp and bench/linestep.sp, both from their operating points
+LOADSTEP_UPS = (50e-6, 1.151e-3)
+LOADSTEP_DOWNS = (1.05e-3, 1.651e-3)
+LINESTEP_UP, LINESTEP_DOWN = 50e-6, 0.35e-3
 
 
 class MeasureError(ValueError):
@@ -143,6 +148,20 @@ def _times(text):
     return out
 
 
+def _named_times(text):
+    """Names and times of "name=time" items, e.g. enable=1.7m,brownout=2.65m."""
+    names, times = [], []
+    for item in text.split(","):
+        name, sep, when = item.strip().partition("=")
+        if not sep or not name.isidentifier():
+            raise MeasureError(f"restart {item!r} is not name=time")
+        names.append(name)
+        times += _times(when)
+    if len(set(names)) != len(names):
+        raise MeasureError(f"restart names repeat in {text!r}")
+    return names, times
+
+
 def main(argv):
     p = argparse.ArgumentParser(prog="python3 -m gloam.measure")
     sub = p.add_subparsers(dest="what", required=True)
@@ -152,17 +171,17 @@ def main(argv):
     s.add_argument("--read", required=True, help="read VOUT this long after, e.g. 2m")
     ls = sub.add_parser("loadstep")
     ls.add_argument("file")
-    ls.add_argument("--up", required=True, help="up-step times, e.g. 2m,3.101m")
-    ls.add_argument("--down", required=True, help="release times, e.g. 3m,3.601m")
+    ls.add_argument("--up", help="up-step times, e.g. 2m,3.101m (default: bench/loadstep.sp's)")
+    ls.add_argument("--down", help="release times, e.g. 3m,3.601m (default: bench/loadstep.sp's)")
     li = sub.add_parser("linestep")
     li.add_argument("file")
-    li.add_argument("--up", required=True, help="start of the rising VIN edge, e.g. 600u")
-    li.add_argument("--down", required=True, help="start of the falling VIN edge, e.g. 900u")
+    li.add_argument("--up", help="start of the rising VIN edge, e.g. 600u (default: bench/linestep.sp's)")
+    li.add_argument("--down", help="start of the falling VIN edge, e.g. 900u (default: bench/linestep.sp's)")
     ss = sub.add_parser("softstart")
     ss.add_argument("file")
     ss.add_argument("--start", required=True, help="time at which the soft start begins, e.g. 300u")
     ss.add_argument("--read", required=True, help="time at which VOUT is final, e.g. 2.45m")
-    ss.add_argument("--restart", required=True, help="restart edges, e.g. 2.601m,4.552m")
+    ss.add_argument("--restart", required=True, help="named restart edges, e.g. enable=2.601m,brownout=4.552m")
     ss.add_argument("--window", default="1.4m", help="how long after each restart to look, e.g. 0.8m")
     a = p.parse_args(argv)
     path = in_run_folder(a.file)
@@ -174,22 +193,27 @@ def main(argv):
                 print(f"{k} = {r[k]:.4f}")
         elif a.what == "softstart":
             t, (vout, iover) = read_wave(path, 2)
-            r, dips = softstart(t, vout, iover, _times(a.start)[0], _times(a.read)[0], _times(a.restart),
+            names, edges = _named_times(a.restart)
+            r, dips = softstart(t, vout, iover, _times(a.start)[0], _times(a.read)[0], edges,
                                 _times(a.window)[0])
             for k in ("vout_ss_v", "rise_ms", "inrush_ma", "fall_mv", "overshoot_mv"):
                 print(f"{k} = {r[k]:.4f}")
-            for te, dip in dips:
-                print(f"dip_{te * 1e6:.0f}us_mv = {dip:.4f}")
+            for name, (_, dip) in zip(names, dips):
+                print(f"dip_{name}_mv = {dip:.4f}")
             print(f"dip_mv = {max(d for _, d in dips):.4f}")
         elif a.what == "linestep":
             t, (vout, _vin) = read_wave(path, 2)
-            up, down = linestep(t, vout, _times(a.up)[0], _times(a.down)[0])
+            t_up = _times(a.up)[0] if a.up else LINESTEP_UP
+            t_down = _times(a.down)[0] if a.down else LINESTEP_DOWN
+            up, down = linestep(t, vout, t_up, t_down)
             print(f"line_up_mv = {up:.4f}")
             print(f"line_down_mv = {down:.4f}")
             print(f"linestep_dv_mv = {max(up, down):.4f}")
         else:
             t, (vout,) = read_wave(path, 1)
-            worst, detail = loadstep(t, vout, _times(a.up), _times(a.down))
+            ups = _times(a.up) if a.up else list(LOADSTEP_UPS)
+            downs = _times(a.down) if a.down else list(LOADSTEP_DOWNS)
+            worst, detail = loadstep(t, vout, ups, downs)
             for t0, kind, dev in detail:
                 print(f"step_{kind}_{t0 * 1e6:.0f}us_mv = {dev:.4f}")
             print(f"dv_mv = {worst:.4f}")

@@ -16,7 +16,6 @@ from gloam import fit, loopgain, measure, spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VA = os.path.join(ROOT, "model", "ldo.va")
-UPS, DOWNS = (2e-3, 3.101e-3), (3e-3, 3.601e-3)
 PM_LOADS = (0.0, 1e-4, 5e-4, 1e-3, 1e-2, 0.05)
 NDRV, N7, RDET, KPD, K2 = 26.0, 1.3, 1.0 / 24, 3000.0, 2.0
 # m6 is fitted where the loop runs it and up to this far past the high clamp's onset: further up
@@ -308,7 +307,7 @@ def loadstep_steps(folder, deck, tag, osdi=None):
     spice.run(deck, folder, tag, osdi=osdi)
     t, (vout,) = measure.read_wave(os.path.join(folder, "loadstep.txt"), 1)
     os.replace(os.path.join(folder, "loadstep.txt"), os.path.join(folder, f"loadstep_{tag}.txt"))
-    _, detail = measure.loadstep(t, vout, list(UPS), list(DOWNS))
+    _, detail = measure.loadstep(t, vout, list(measure.LOADSTEP_UPS), list(measure.LOADSTEP_DOWNS))
     return [dev for _, _, dev in detail]
 
 

@@ -1,9 +1,13 @@
 """Tests of gloam.measure on waveforms with known answers."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from gloam import measure
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def startup_wave(final=1.205, peak=0.020, t0=110e-6):
@@ -156,10 +160,48 @@ def test_softstart_that_never_rises_or_a_short_record_fails(tmp_path, capsys):
         measure.softstart(t, v, i, 0.3e-3, 1.5e-3, [2.8e-3], 0.5e-3)
     wave = tmp_path / "softstart.txt"
     np.savetxt(wave, np.column_stack([t, v, t, i]))
-    args = ["softstart", str(wave), "--start", "0.3m", "--read", "1.5m", "--restart", "2m", "--window", "0.5m"]
+    args = ["softstart", str(wave), "--start", "0.3m", "--read", "1.5m", "--restart", "brownout=2m", "--window", "0.5m"]
     assert measure.main(args) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["rise_ms"]) == pytest.approx(0.6, abs=1e-3)
-    assert float(printed["dip_mv"]) == 0.0
+    assert float(printed["dip_mv"]) == float(printed["dip_brownout_mv"]) == 0.0
     assert measure.main(args[:-2] + ["--window", "2m"]) == 1
+    for garbled in ("2m", "=2m", "a=2m,a=2.1m", "a b=2m"):
+        assert measure.main(args[:7] + [garbled] + args[8:]) == 1
     capsys.readouterr()
+
+
+def test_named_restarts_print_each_dip(tmp_path, capsys):
+    t, v, i = softstart_wave(dip=0.007)
+    wave = tmp_path / "softstart.txt"
+    np.savetxt(wave, np.column_stack([t, v, t, i]))
+    args = ["softstart", str(wave), "--start", "0.3m", "--read", "1.5m", "--restart", "enable=1.55m,brownout=2m",
+            "--window", "0.4m"]
+    assert measure.main(args) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["dip_brownout_mv"]) == pytest.approx(7.0, abs=1e-6)
+    assert float(printed["dip_enable_mv"]) == 0.0
+    assert float(printed["dip_mv"]) == pytest.approx(7.0, abs=1e-6)
+
+
+def pwl_corners(deck, source):
+    """Times of a PWL source's corners in a deck, continuation lines included."""
+    text = (ROOT / "bench" / deck).read_text().replace("\n+", " ")
+    line = next(l for l in text.splitlines() if l.upper().startswith(source.upper() + " "))
+    body = line[line.index("(") + 1:line.rindex(")")].split()
+    return [measure._times(w)[0] for w in body[0::2]]
+
+
+def edges(corners):
+    """(start, end) of each edge: the corners pair up as level holds, each edge between two pairs."""
+    return list(zip(corners[1:-1:2], corners[2::2]))
+
+
+def test_step_times_are_the_decks():
+    # every time the measure reads from lies on one edge of the deck's source, one time an edge
+    for deck, source, times in (("loadstep.sp", "ILOAD", measure.LOADSTEP_UPS + measure.LOADSTEP_DOWNS),
+                                ("linestep.sp", "VSUP", (measure.LINESTEP_UP, measure.LINESTEP_DOWN))):
+        found = edges(pwl_corners(deck, source))
+        assert len(found) == len(times)
+        for start, end in found:
+            assert sum(start - 1e-9 <= t <= end + 1e-9 for t in times) == 1
