@@ -7,7 +7,7 @@ CELLS ?=
 F ?=
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: sim check test layout rules signoff bench block crossings crossings-modes plan datasheet opguess clean
+.PHONY: sim check test layout rules signoff bench block crossings crossings-modes plan datasheet opguess benchtime clean
 
 # the main job: power-up at the typical corner
 sim: layout
@@ -25,11 +25,10 @@ layout:
 rules: layout
 	python3 -m layout.rules $(addprefix build/gds/,$(addsuffix .gds,$(LEAVES)))
 
+CONFIGS := $(CONFIG) $(addprefix signoff/,$(addsuffix .toml,$(LEAVES))) signoff/crossings.toml signoff/mismatch.toml
+
 signoff: layout
-	signoff run $(CONFIG)
-	for cell in $(LEAVES); do signoff run signoff/$$cell.toml || exit 1; done
-	signoff run signoff/crossings.toml
-	signoff run signoff/mismatch.toml
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # while designing: one bench or one block bench at one corner
 bench:
@@ -60,6 +59,12 @@ opguess: layout
 # build/records, so that run must have been made once at every corner
 datasheet: layout
 	python3 doc/figures.py $(F)
+
+# outside CI: each bench's CPU time over its points in a whole run of CI's configurations, to
+# doc/bench_time.rst; commit it with the change that it measures
+benchtime: layout
+	status=0; python3 -m gloam.benchtime run $(CONFIGS) || status=$$?; \
+	python3 -m gloam.benchtime table > doc/bench_time.rst && exit $$status
 
 clean:
 	rm -rf build
