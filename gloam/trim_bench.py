@@ -66,9 +66,20 @@ def main():
         if var not in os.environ:
             print(f"trim_bench: {var} is not set (run through signoff)", file=sys.stderr)
             return 2
+    # the first reading is the trim point alone; each later one solves the check points in the same run
+    checks = {}
+
+    def read(code):
+        if not checks:
+            checks[None] = []
+            return solve(code, [TRIM_POINT], f"trim_code{code}")[0]
+        values = solve(code, [TRIM_POINT] + CHECK_POINTS, f"check_code{code}")
+        checks[code] = values[1:]
+        return values[0]
+
     try:
-        result = trim.trim(lambda code: solve(code, [TRIM_POINT], f"trim_code{code}")[0])
-        vout = solve(result["code"], CHECK_POINTS, "check")
+        result = trim.trim(read)
+        vout = checks[result["code"]]
     except (spice.SpiceError, trim.TrimError) as exc:
         print(f"trim_bench: {exc}", file=sys.stderr)
         return 1
