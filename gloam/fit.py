@@ -8,7 +8,7 @@ wrong sign or shape), so that a run that went wrong never yields a model.
 import math
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 from gloam.wrdata import read_table
 
@@ -33,9 +33,50 @@ def ekv(x):
 def dlnekv(x):
     """d ln(ekv(x)) / dx."""
     x = np.asarray(x, dtype=float)
-    h = np.log1p(np.exp(np.minimum(x, 80) / 2))
-    sig = 1 / (1 + np.exp(-np.minimum(x, 80) / 2))
+    h = np.where(x > 80, x / 2, np.log1p(np.exp(np.minimum(x, 80) / 2)))
+    sig = np.where(x > 80, 1.0, 1 / (1 + np.exp(-np.minimum(x, 80) / 2)))
     return sig / h
+
+
+def ekv_gm(i, s, nvt):
+    """gm of a device with specific current s carrying i, in the ekv form, slope n vt = nvt."""
+    h = math.sqrt(i / s)
+    x = 2 * math.log(math.expm1(h))
+    return i * float(dlnekv(x)) / nvt
+
+
+def fit_node_pole(low, high, nvt, least):
+    """(specific current, capacitance) of a diode node whose pole is gm / (2 pi c) at two currents.
+
+    low and high are (current, pole in Hz) pairs. With a fixed capacitor the pole rises by at most
+    the current ratio (weak inversion at both) and by at least its square root (strong inversion).
+    A rise slower than that, from capacitance that grows with inversion, takes the specific current
+    `least`; the capacitor then fits the low current's pole and the high one comes out above."""
+    (i_low, f_low), (i_high, f_high) = low, high
+    values = (i_low, f_low, i_high, f_high, nvt, least)
+    if not all(math.isfinite(v) and v > 0 for v in values):
+        raise FitError(f"currents, poles, slope and floor must be positive, got {values}")
+    if i_high <= i_low:
+        raise FitError("the high current is not above the low one")
+    ratio = f_high / f_low
+    if ratio <= 1:
+        raise FitError(f"the pole does not rise with the current ({f_low:.3g} to {f_high:.3g} Hz)")
+    if ratio > 1.02 * i_high / i_low:
+        raise FitError(f"the pole rises {ratio:.3g} times for {i_high / i_low:.3g} times the current, "
+                       "more than weak inversion allows")
+
+    def excess(log_s):
+        s = math.exp(log_s)
+        return ekv_gm(i_high, s, nvt) / ekv_gm(i_low, s, nvt) - ratio
+
+    lo, hi = math.log(least), math.log(max(1e3 * i_high, 2 * least))
+    if excess(lo) >= 0:
+        s = least
+    elif excess(hi) <= 0:
+        s = math.exp(hi)
+    else:
+        s = math.exp(brentq(excess, lo, hi, xtol=1e-6))
+    return s, ekv_gm(i_low, s, nvt) / (2 * math.pi * f_low)
 
 
 def read(path, columns):

@@ -17,6 +17,8 @@ from gloam import fit, loopgain, measure, spice
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VA = os.path.join(ROOT, "model", "ldo.va")
 UPS, DOWNS = (2e-3, 3.101e-3), (3e-3, 3.601e-3)
+# bench/model/loadstep.sp runs bench/loadstep.sp's steps this much earlier
+STEP_SHIFT = 1.9e-3
 PM_LOADS = (0.0, 1e-4, 5e-4, 1e-3, 1e-2, 0.05)
 NDRV, N7, RDET, KPD, K2 = 26.0, 1.3, 1.0 / 24, 3000.0, 2.0
 # m6 is fitted where the loop runs it and up to this far past the high clamp's onset: further up
@@ -69,12 +71,6 @@ def wireloads():
         if name not in caps:
             raise BenchError(f"circuit/wireload.sp has no {name}")
     return caps
-
-
-def ekv_inverse(ratio):
-    """x with ekv(x) = ratio."""
-    h = math.sqrt(ratio)
-    return 2 * math.log(math.expm1(h))
 
 
 def fit_blocks(folder, figures, vdd, temp):
@@ -190,17 +186,22 @@ def fit_blocks(folder, figures, vdd, temp):
     is2 = K2 * p["ips"] / p["k1"] * (fit.ekv(xf) - fit.ekv(xf - vsdb / vt)) * (1 + p["lamp"] * vsdb)
     p["ifl"], p["i8s"], p["v8t"], p["v8n"] = fit.fit_buffer(vbuf, is2)
 
-    # gate pole of m7a, gate capacitances
-    a = fit.read(path("stage_ac_v1.txt"), 6)
-    freq, gdrv = fit.complex_columns(a, 0)
-    _, _, poles = fit.fit_rational(freq[freq <= 30e6], gdrv[freq <= 30e6], 0, 1)
+    # node a's pole at both operating points, gate capacitances
+    # the pole sits near 5 MHz at 0.5 mA and several times higher at 50 mA
+    poles = []
+    for name, band in (("stage_ac_v1.txt", 30e6), ("stage_ac_v1_50.txt", 100e6)):
+        a = fit.read(path(name), 6)
+        freq, gdrv = fit.complex_columns(a, 0)
+        poles.append(fit.fit_rational(freq[freq <= band], gdrv[freq <= band], 0, 1)[2][0])
     v1op = number(op, "v1_05")
     i7op = float(np.interp(v1op, v1, i7a))
+    i750 = float(np.interp(number(op, "v1_50"), v1, i7a))
     if i7op <= 0:
         raise BenchError("m7a carries no current at the 0.5 mA operating point")
-    x7 = ekv_inverse(i7op / p["i1d"])
-    gm7 = i7op * float(fit.dlnekv(x7)) / (N7 * vt)
-    p["ca"] = gm7 / (2 * math.pi * poles[0])
+    # a floor of i1d / 400 keeps node a within 40 n vt (about 1.5 V) when m7a carries all of i1
+    p["i7s"], p["ca"] = fit.fit_node_pole((i7op, poles[0]), (i750, poles[1]), N7 * vt,
+                                          p["i1d"] / 400)
+    a = fit.read(path("stage_ac_v1.txt"), 6)
     freq, y = fit.complex_columns(a, 1)
     p["c1d"] = fit.capacitance(freq, -y, (1e4, 1e6))
     p["c1"] = c1_ea + wire["CV1"]
@@ -214,6 +215,7 @@ def fit_blocks(folder, figures, vdd, temp):
     vgop = number(op, "vg_05")
     i7b = NDRV * i7op
     p["lam7"] = max(float(np.real(-y[0])), 0.0) / max(i7b - float(np.real(-y[0])) * vgop, 0.1 * i7b)
+    p["vgq"] = vgop
     a = fit.read(path("stage_ac_cgd.txt"), 3)
     freq, y = fit.complex_columns(a, 0)
     p["cgd"] = fit.capacitance(freq, y, (1e4, 1e6))
@@ -275,7 +277,9 @@ def model_netlist(params):
 
 
 def bench_deck(bench, header, netlist=None, model=None, params=None):
-    """One of the regulator's benches on the transistors (netlist) or on the model (model file)."""
+    """One of the regulator's benches on the transistors (netlist) or on the model (model file).
+
+    `bench` names a deck under bench/, such as "stability" or "model/loadstep"."""
     with open(os.path.join(ROOT, "bench", bench + ".sp")) as f:
         lines = f.read().splitlines()
     out = [lines[0], f".include {header}"]
@@ -305,9 +309,12 @@ def compile_model(folder):
 
 
 def loadstep_steps(folder, deck, tag, osdi=None):
+    """The four steps' excursions in mV; the record is kept on bench/loadstep.sp's time axis."""
     spice.run(deck, folder, tag, osdi=osdi)
     t, (vout,) = measure.read_wave(os.path.join(folder, "loadstep.txt"), 1)
-    os.replace(os.path.join(folder, "loadstep.txt"), os.path.join(folder, f"loadstep_{tag}.txt"))
+    t = t + STEP_SHIFT
+    np.savetxt(os.path.join(folder, f"loadstep_{tag}.txt"), np.column_stack([t, vout]), fmt="%.9e")
+    os.remove(os.path.join(folder, "loadstep.txt"))
     _, detail = measure.loadstep(t, vout, list(UPS), list(DOWNS))
     return [dev for _, _, dev in detail]
 
@@ -330,7 +337,8 @@ def build_model(header, netlist, folder, vdd, temp):
     op = figures["op"] = run_block("op", base, blocks)
     v1op, vgop, vg50 = number(op, "v1_05"), number(op, "vg_05"), number(op, "vg_50")
     figures["ea"] = run_block("ea", dict(base, V1OP=v1op), blocks)
-    run_block("stage", dict(base, V1OP=v1op, VGOP=vgop, VG50=vg50, VGLO=f"{vdd - 1.3:.4f}"), blocks)
+    run_block("stage", dict(base, V1OP=v1op, VGOP=vgop, V150=number(op, "v1_50"), VG50=vg50,
+                            VGLO=f"{vdd - 1.3:.4f}"), blocks)
     figures["caps"] = run_block("caps", base, blocks)
     figures["div"] = run_block("div", base, blocks)
     params = fit_blocks(blocks, figures, vdd, temp)
@@ -353,11 +361,16 @@ def margins(header, folder, side, netlist=None, model=None, osdi=None):
 
 
 def compare(header, netlist, model, osdi, folder):
-    """The load step, the margins, noise and PSR on the transistors and on the model."""
-    transistors = loadstep_steps(folder, bench_deck("loadstep", header, netlist=netlist),
+    """The load step on the transistors and on the model, in mV a step."""
+    transistors = loadstep_steps(folder, bench_deck("model/loadstep", header, netlist=netlist),
                                  "transistors")
-    behaviour = loadstep_steps(folder, bench_deck("loadstep", header, model=model), "model",
+    behaviour = loadstep_steps(folder, bench_deck("model/loadstep", header, model=model), "model",
                                osdi=osdi)
+    return transistors, behaviour
+
+
+def datasheet(header, netlist, model, osdi, folder):
+    """The transistors' margins, and noise and PSR on both sides, for the datasheet only."""
     pm = margins(header, folder, "transistors", netlist=netlist)
     side = {}
     for bench, keys in (("noise", ("vn_uvrms",)), ("psr", ("psr_1k_db", "psr_100k_db"))):
@@ -365,14 +378,18 @@ def compare(header, netlist, model, osdi, folder):
         md = spice.run(bench_deck(bench, header, model=model), folder, f"{bench}_model", osdi=osdi)
         for key in keys:
             side[key] = (number(tr, key), number(md, key))
-    return transistors, behaviour, pm, side
+    return pm, side
 
 
 def main(argv):
-    margin_only = argv == ["--margin-only"]
-    if argv and not margin_only:
-        print("usage: python3 -m gloam.model_bench [--margin-only]", file=sys.stderr)
+    modes = {(): "loadstep", ("--margin-only",): "margin", ("--datasheet",): "datasheet"}
+    mode = modes.get(tuple(argv))
+    if mode is None:
+        print("usage: python3 -m gloam.model_bench [--margin-only | --datasheet]", file=sys.stderr)
         return 2
+    # signoff passes no arguments, so the datasheet's runs ask for the extras through the environment
+    if mode == "loadstep" and os.environ.get("GLOAM_MODEL_DATASHEET") == "1":
+        mode = "datasheet"
     for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if var not in os.environ:
             print(f"model_bench: {var} is not set (run through signoff)", file=sys.stderr)
@@ -387,10 +404,13 @@ def main(argv):
         return 2
     try:
         params, osdi, model = build_model(header, netlist, folder, vdd, temp)
-        pm_model = margins(header, folder, "model", model=model, osdi=osdi)
-        if not margin_only:
-            transistors, behaviour, pm_tr, side = compare(header, netlist, model, osdi, folder)
+        if mode != "loadstep":
+            pm_model = margins(header, folder, "model", model=model, osdi=osdi)
+        if mode != "margin":
+            transistors, behaviour = compare(header, netlist, model, osdi, folder)
             err = fit.worst_error_pct(behaviour, transistors)
+        if mode == "datasheet":
+            pm_tr, side = datasheet(header, netlist, model, osdi, folder)
     except (BenchError, spice.SpiceError, fit.FitError, measure.MeasureError,
             loopgain.LoopError) as exc:
         print(f"model_bench: {exc}", file=sys.stderr)
@@ -398,21 +418,22 @@ def main(argv):
 
     for key, value in sorted(params.items()):
         print(f"fit_{key} = {value:.6g}")
-    for tag, value in pm_model.items():
-        print(f"pm_{tag}_model_deg = {value:.3f}")
-    print(f"pm_model_deg = {min(pm_model.values()):.3f}")
-    if margin_only:
-        return 0
-    for tag, value in pm_tr.items():
-        print(f"pm_{tag}_transistors_deg = {value:.3f}")
-    print(f"pm_transistors_deg = {min(pm_tr.values()):.3f}")
-    for k, (t, m) in enumerate(zip(transistors, behaviour), 1):
-        print(f"step{k}_transistors_mv = {t:.4f}")
-        print(f"step{k}_model_mv = {m:.4f}")
-    for key, (t, m) in side.items():
-        print(f"{key}_transistors = {t:.4f}")
-        print(f"{key}_model = {m:.4f}")
-    print(f"loadstep_err_pct = {err:.4f}")
+    if mode != "loadstep":
+        for tag, value in pm_model.items():
+            print(f"pm_{tag}_model_deg = {value:.3f}")
+        print(f"pm_model_deg = {min(pm_model.values()):.3f}")
+    if mode == "datasheet":
+        for tag, value in pm_tr.items():
+            print(f"pm_{tag}_transistors_deg = {value:.3f}")
+        print(f"pm_transistors_deg = {min(pm_tr.values()):.3f}")
+        for key, (t, m) in side.items():
+            print(f"{key}_transistors = {t:.4f}")
+            print(f"{key}_model = {m:.4f}")
+    if mode != "margin":
+        for k, (t, m) in enumerate(zip(transistors, behaviour), 1):
+            print(f"step{k}_transistors_mv = {t:.4f}")
+            print(f"step{k}_model_mv = {m:.4f}")
+        print(f"loadstep_err_pct = {err:.4f}")
     return 0
 
 

@@ -48,8 +48,10 @@ parameter real i6s = 2e-6 from (0:inf);           // m6 as ekv: i6s ekv((v1 - v6
 parameter real v6t = 0.5;
 parameter real v6n = 0.04 from (0:inf);
 parameter real n7 = 1.3 from (0:inf);             // m7a slope factor
+parameter real i7s = 7.4e-8 from (0:inf);         // m7a specific current, from node a's pole at 0.5 and 50 ma
 parameter real ca = 0.15e-12 from (0:inf);
 parameter real lam7 = 0.1 from [0:inf);           // m7b's output conductance over its current
+parameter real vgq = 1.2;                         // vg of the block run that gave i1d and lam7
 parameter real rdet = 0.0417 from (0:inf);        // clamp detector, m6h / m6 over mpx / mpy
 parameter real icl = 1e-6 from (0:inf);           // detector sink, one nb unit
 parameter real khc = 4 from [0:inf);              // mnz : mny
@@ -165,10 +167,11 @@ analog begin
     // driver: m6 steals i1 from the m7a diode, m7b sinks n times m7a from vg
     i6 = i6s * ekv((V(v1d, vss) - v6t) / v6n);
     I(v1d, vss) <+ ddt(c1d * V(v1d, vss));
-    i7a = i1d * ekv(V(a, vss) / (n7 * vt));
+    i7a = i7s * ekv(V(a, vss) / (n7 * vt));
     i1 = i1d * (1 + kvd * (V(vin, vss) - vinq));
     I(a, vss) <+ i7a - softplus(i1 - i6, 0.02 * i1d) + ddt(ca * V(a, vss));
-    I(vg, vss) <+ ndrv * i7a * room(V(vg, vss), 0.1) * (1 + lam7 * V(vg, vss));
+    // i7a was read at vg = vgq, where m7b's output conductance is already in it
+    I(vg, vss) <+ ndrv * i7a * room(V(vg, vss), 0.1) * (1 + lam7 * V(vg, vss)) / (1 + lam7 * vgq);
     I(vin, vg) <+ i2d * (1 + kvd * (V(vin, vss) - vinq)) * room(V(vin, vg), 0.05);
     I(vg, vss) <+ cdvin * ddt(V(vin, vss)) * room(V(vg, vss), 0.1);
     I(vin, vss) <+ i1;

@@ -47,6 +47,36 @@ def test_ekv_recovers_parameters():
     assert vn == pytest.approx(0.035, rel=1e-2)
 
 
+def test_node_pole_gives_specific_current_and_capacitance():
+    nvt = 1.3 * 0.02585
+    low, high = 1e-7, 2.2e-6
+    pole = lambda i: fit.ekv_gm(i, 3e-7, nvt) / (2 * math.pi * 50e-15)
+    s, c = fit.fit_node_pole((low, pole(low)), (high, pole(high)), nvt, 1e-9)
+    assert s == pytest.approx(3e-7, rel=1e-3)
+    assert c == pytest.approx(50e-15, rel=1e-3)
+    s2, _ = fit.fit_node_pole((low, pole(low)), (high, 2 * pole(high)), nvt, 1e-9)
+    assert abs(s2 / 3e-7 - 1) > 0.5
+
+
+def test_node_pole_slower_than_square_law_takes_the_floor():
+    nvt = 1.3 * 0.02585
+    s, c = fit.fit_node_pole((1e-7, 5e6), (2e-6, 15e6), nvt, 3e-8)
+    assert s == 3e-8
+    assert fit.ekv_gm(1e-7, s, nvt) / (2 * math.pi * c) == pytest.approx(5e6, rel=1e-9)
+
+
+def test_node_pole_rejects_impossible_rise():
+    nvt = 1.3 * 0.02585
+    with pytest.raises(fit.FitError):
+        fit.fit_node_pole((1e-7, 5e6), (2e-6, 4e6), nvt, 1e-9)
+    with pytest.raises(fit.FitError):
+        fit.fit_node_pole((1e-7, 5e6), (2e-6, 200e6), nvt, 1e-9)
+    with pytest.raises(fit.FitError):
+        fit.fit_node_pole((2e-6, 5e6), (1e-7, 30e6), nvt, 1e-9)
+    with pytest.raises(fit.FitError):
+        fit.fit_node_pole((1e-7, float("nan")), (2e-6, 30e6), nvt, 1e-9)
+
+
 def test_ekv_rejects_falling_current():
     v = np.linspace(0.3, 1.2, 91)
     with pytest.raises(fit.FitError):
@@ -181,3 +211,28 @@ def test_buffer_floor_and_diode():
     assert v8n == pytest.approx(0.054, rel=2e-2)
     with pytest.raises(fit.FitError):
         fit.fit_buffer(vbuf, -is2 + 1e-3 * np.sin(40 * vbuf))
+
+
+def load_points(name):
+    with open(f"{model_bench.ROOT}/bench/{name}.sp") as f:
+        line = next(x for x in f if x.startswith("ILOAD"))
+    values = line[line.index("PWL(") + 4:line.index(")")].split()
+    scale = {"u": 1e-6, "m": 1e-3}
+    number = lambda v: float(v[:-1]) * scale[v[-1]] if v[-1] in scale else float(v)
+    return [(number(t), number(i)) for t, i in zip(values[::2], values[1::2])]
+
+
+def test_model_load_step_follows_the_bench():
+    bench = load_points("loadstep")
+    model = load_points("model/loadstep")
+    shifted = [(round(t + model_bench.STEP_SHIFT, 9), i) for t, i in model]
+    end = shifted[-1][0]
+    kept = [(round(t, 9), i) for t, i in bench if model_bench.STEP_SHIFT < t < end]
+    assert shifted[1:-1] == kept
+    assert shifted[0][1] == shifted[-1][1] == kept[0][1]
+    for t in model_bench.UPS + model_bench.DOWNS:
+        assert model_bench.STEP_SHIFT < t < end - 50e-6
+
+
+def test_bench_usage():
+    assert model_bench.main(["--margins"]) == 2

@@ -46,6 +46,12 @@ alter vvgc dc=@VGOP@
 alter @vv1a[acmag] = 1
 ac dec 20 1k 1g
 wrdata stage_ac_v1.txt i(vvga) i(vv1a)
+alter vv1a dc=@V150@
+alter vvga dc=@VG50@
+ac dec 20 1k 1g
+wrdata stage_ac_v1_50.txt i(vvga) i(vv1a)
+alter vv1a dc=@V1OP@
+alter vvga dc=@VGOP@
 alter @vv1a[acmag] = 0
 alter @vvga[acmag] = 1
 ac dec 20 1k 1g
