@@ -8,6 +8,10 @@ VSUP VS 0 DC {vdd}
 XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code=16 cout={cout}
 XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_top
 
+* trtol back to ngspice's 7: the project's trtol=1 is for power-ups, and from the operating
+* point it halves the run's time while the steps move by 0.3 % at most (tt, 4.7 uF)
+.option trtol=7
+
 * bench/loadstep.sp's four steps 1.9 ms earlier, ending 100 us after the last release
 * the bench adds the 1.9 ms back to the record's time so that both read alike
 ILOAD VOUT 0 PWL(0 0.5m 100u 0.5m 101u 50m 1.1m 50m 1.101m 0.5m 1.2m 0.5m 1.201m 50m 1.7m 50m 1.701m 0.5m 1.8m 0.5m)
