@@ -250,6 +250,14 @@ def fit_blocks(folder, figures, vdd, temp):
     p["cs"] = fit.capacitance(freq, ibuf, (1e3, 1e5))
     ctotal = fit.capacitance(freq, -ixc, (1e3, 1e5))
     p["cpc"] = max(ctotal - p["cc"] - p["cs"], 0.0) + wire["CCXC"]
+    # the metal1 shield under cc puts ~1.5 pF from buf to vss inside ldo_caps
+    a = fit.read(path("caps_buf.txt"), 9)
+    freq, ibuf = fit.complex_columns(a, 0)
+    _, ixc = fit.complex_columns(a, 1)
+    _, iv1 = fit.complex_columns(a, 2)
+    cshield = fit.capacitance(freq, -ibuf, (1e3, 1e5)) - fit.transcapacitance(freq, ixc, (1e3, 1e5)) \
+        - fit.transcapacitance(freq, iv1, (1e3, 1e5))
+    p["cbuf"] += max(cshield, 0.0)
 
     p["v1q"] = v1op
     p["ndrv"], p["n7"], p["rdet"], p["kpd"] = NDRV, N7, RDET, KPD

@@ -29,5 +29,9 @@ alter @vv1[acmag] = 0
 alter @vcxc[acmag] = 1
 ac dec 20 1k 100meg
 wrdata caps_cxc.txt i(vcxc) i(vbuf) i(vv1)
+alter @vcxc[acmag] = 0
+alter @vbuf[acmag] = 1
+ac dec 20 1k 100meg
+wrdata caps_buf.txt i(vbuf) i(vcxc) i(vv1)
 .endc
 .end
