@@ -9,7 +9,7 @@ XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code=16 cout={cout}
 XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_top
 
 * trtol back to ngspice's 7: the project's trtol=1 is for power-ups, and from the operating
-* point it halves the run's time while the steps move by 0.3 % at most (tt, 4.7 uF)
+* point it halves the run's time while the steps move by 0.6 % at most (4.7 uF, every corner)
 .option trtol=7
 
 * bench/loadstep.sp's four steps 1.9 ms earlier, ending 100 us after the last release
