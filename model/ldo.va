@@ -48,10 +48,10 @@ parameter real i6s = 2e-6 from (0:inf);           // m6 as ekv: i6s ekv((v1 - v6
 parameter real v6t = 0.5;
 parameter real v6n = 0.04 from (0:inf);
 parameter real n7 = 1.3 from (0:inf);             // m7a slope factor
-parameter real i7s = 7.4e-8 from (0:inf);         // m7a specific current, from node a's pole at 0.5 and 50 ma
-parameter real ca = 0.15e-12 from (0:inf);
+parameter real i7s = 76e-9 from (0:inf);          // m7a specific current, from node a's pole at 0.5 and 50 mA
+parameter real ca = 47e-15 from (0:inf);
 parameter real lam7 = 0.1 from [0:inf);           // m7b's output conductance over its current
-parameter real vgq = 1.2;                         // vg of the block run that gave i1d and lam7
+parameter real vgq = 1.26;                        // vg of the block run that gave i1d and lam7
 parameter real rdet = 0.0417 from (0:inf);        // clamp detector, m6h / m6 over mpx / mpy
 parameter real icl = 1e-6 from (0:inf);           // detector sink, one nb unit
 parameter real khc = 4 from [0:inf);              // mnz : mny
@@ -83,7 +83,7 @@ parameter real ifl = 3e-6 from [0:inf);
 parameter real i8s = 2e-6 from (0:inf);           // m8 as ekv: i8s ekv((vbuf - v8t) / v8n)
 parameter real v8t = 0.5;
 parameter real v8n = 0.04 from (0:inf);
-parameter real cbuf = 0.1e-12 from (0:inf);
+parameter real cbuf = 1.7e-12 from (0:inf);       // mostly the shield under cc
 
 // compensation
 parameter real cf = 135e-12 from (0:inf);
