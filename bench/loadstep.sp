@@ -15,12 +15,11 @@ ILOAD VOUT 0 PWL(0 0.5m 50u 0.5m 51u 50m 1.05m 50m 1.051m 0.5m 1.15m 0.5m 1.151m
 
 .control
 set num_threads=1
-op
-if abs(v(vout) - 1.2) > 0.05
-  echo "operating point off regulation: vout = $&v(vout)"
+tran 0.2u 2.25m 0 1u
+if abs(v(vout)[0] - 1.2) > 0.05
+  echo "operating point off regulation: vout = $&v(vout)[0]"
   quit 1
 end
-tran 0.2u 2.25m 0 1u
 wrdata loadstep.txt v(vout)
 .endc
 .end
