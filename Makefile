@@ -42,7 +42,8 @@ crossings: layout
 	bench/crossings
 
 crossings-modes: layout
-	bench/crossings_modes
+	bench/crossings_modes > build/crossings_modes.toml
+	signoff run build/crossings_modes.toml
 
 plan: layout
 	python3 layout/plan.py --png doc/core.png
