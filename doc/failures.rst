@@ -495,3 +495,33 @@ extracted, ``signoff sim signoff/ldo.toml BENCH --corner C``, unless a line name
     at ss_hot_lv VOUT did not fall below 0.1 V after EN went low, so no discharge time; at
     ff_pass_wcs and split_rw_cb_ff the thermal bench's downward sweep found no release. Causes not
     yet found; not fixed.
+
+Repairs after the modes
+-----------------------
+
+Figures in this section are from ``signoff sim`` runs of the benches named, at the corner named,
+with the five drawn leaves extracted and the other blocks as schematics.
+
+76. **The model's margin read 26.0 deg at ff_hot** (model_margin, 50 mA, both capacitors). Cause:
+    M7B's output conductance was counted twice. The fit takes i7a from M7B's current at the block
+    run's VG, which already holds it, and model/ldo.va multiplied by (1 + lam7 VG) again; lam7
+    fits to 3.19 /V at ff_hot. Fix: the factor is referred to the block run's VG,
+    (1 + lam7 VG) / (1 + lam7 vgq). The worst margin is then 52.6 deg (ff_hot, 0 mA, 22 uF).
+77. **The first fit of node A's pole failed at ff_hot** (model bench). Cause: the pole rises only
+    3.9 times for 18 times the current from 0.5 to 50 mA, because node A's capacitance grows with
+    inversion, which no fixed capacitor follows. Fix: M7A's specific current and node A's
+    capacitance are fitted to the poles at both points, with a floor of i1d/400 on the current;
+    the 50 mA pole reads ~37 MHz against 28.7 MHz on the transistors (122 MHz before).
+78. **fit.dlnekv was wrong above x = 80.** Cause: it clipped x at 80 in both of its terms. Fix:
+    the x/2 branch, as in fit.ekv.
+79. **The model's margin at 0.5 and 1 mA read 10 to 22 deg above the transistors'** once item 76
+    was fixed (tt, 4.7 uF: 82.6 and 80.6 against 65.1 and 58.4 deg). Cause: the Metal1 shield under
+    Cc puts 1.54 pF from BUF to VSS inside the extracted ldo_caps, and bench/model/caps.sp never
+    drove BUF. Fix: an AC run on BUF, added into the model's BUF capacitance (75.1 and 70.2 deg).
+80. **Transients lost at enable edges with ngspice's trtol of 7** (enable and soft-start benches,
+    tt): "timestep too small" at VIN as EN falls (enable, 2.40 ms) and 7 us after EN returns
+    (soft start, 1.707 ms), where the hold ends. The project had run every deck at trtol = 1,
+    which halves the time step of every transient. Not cured by a smooth bias sink in the fixture
+    nor by 100 Newton iterations a point. Fix: trtol = 1 only in the enable deck and 3 in the soft
+    start's; the other decks run at ngspice's 7, which moved no printed figure by more than
+    0.05 mV or 0.1 % (loadstep, startup at ss_cold, ilim, linestep at tt).
