@@ -14,15 +14,15 @@ RLOAD VOUT 0 1.2k
 .control
 set num_threads=1
 
-* each point continues from the last; the release is swept down to 80 C, since it fell below
+* each point continues from the last; the release is swept down to 90 C, since it fell below
 * 110 C at ff with the rppd at wcs
-dc temp 110 190 1
+dc temp 120 185 1
 let hn = v(xdut.xcore.hot)/v(vin)
 meas dc tsd_trip_c when hn=0.5 rise=1
 set trip = "$&tsd_trip_c"
 
 if down > 0
-  dc temp 190 80 -1
+  dc temp 185 90 -1
   let hn = v(xdut.xcore.hot)/v(vin)
   meas dc tsd_release_c when hn=0.5 fall=1
   let tsd_hyst_c = $trip - tsd_release_c
