@@ -128,20 +128,19 @@ def table(totals, summary, commit="", cores=0):
              "user + sys of each ngspice run, summed over the bench's points, corners, samples and",
              "planted faults; the second table gives all of each configuration's CPU time, the command",
              "benches' Python, Magic, netgen and KLayout included.",
-             "",
-             "======================  ========  ==========================  ======  ========",
-             "Configuration           Part      Bench                       Runs    CPU (s)",
-             "======================  ========  ==========================  ======  ========"]
+             ""]
+    rule = "======================  ========  ==========================  ======  ========"
+    lines += [rule, "Configuration           Part      Bench                       Runs    CPU (s)", rule]
     for (config, part, bench), (seconds, count) in sorted(totals.items(), key=lambda kv: -kv[1][0]):
         lines.append(f"{config:<22}  {part:<8}  {bench:<26}  {count:>6}  {seconds:>8.0f}")
-    lines.append(lines[0])
-    lines.append("")
-    lines.append("==========================  ==================  ========  ========")
-    lines.append("Configuration               All CPU (min)       Wall (s)  Exit")
-    lines.append("==========================  ==================  ========  ========")
+    lines += [rule, ""]
+    rule = "==========================  ==================  ========  ========"
+    lines += [rule, "Configuration               All CPU (min)       Wall (s)  Exit", rule]
     for config, cpu, wall, code in summary:
         lines.append(f"{config:<26}  {cpu / 60:>18.1f}  {wall:>8.0f}  {code:>8}")
-    lines.append(lines[-4])
+    lines.append(rule)
+    lines.append("")
+    lines.append(f"All configurations: {sum(cpu for _, cpu, _, _ in summary) / 60:.1f} CPU minutes.")
     ngspice = sum(seconds for seconds, _ in totals.values())
     lines.append("")
     lines.append(f"ngspice alone: {ngspice / 60:.1f} CPU minutes in {sum(c for _, c in totals.values())} runs.")
