@@ -5,6 +5,8 @@
 .include $ROOT/bench/optran.sp
 .include $ROOT/bench/opguess.sp
 * supply levels fixed at every corner, not vdd; 4.7 uF unless a row sets cout
+* ngspice's trtol of 7: from the operating point, with no enable edge, it halves the run's time
+.option trtol=7
 .param vlo={1.6+0} vhi={3.3+0} cout=4.7u
 * from the operating point at 1.6 V, so vout has settled before the first edge
 VSUP VS 0 PWL(0 {vlo} 50u {vlo} 60u {vhi} 0.35m {vhi} 0.36m {vlo})

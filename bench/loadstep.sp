@@ -4,6 +4,8 @@
 .include $ROOT/bench/fixture.sp
 .include $ROOT/bench/optran.sp
 .include $ROOT/bench/opguess.sp
+* ngspice's trtol of 7: from the operating point, with no enable edge, it halves the run's time
+.option trtol=7
 VSUP VS 0 DC {vdd}
 XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code=16 cout={cout}
 XDUT VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_top

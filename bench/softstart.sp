@@ -18,9 +18,9 @@ VEG EG 0 PWL(0 0 0.3m 0 0.301m 1 1.6m 1 1.601m 0 1.7m 0 1.701m 1)
 BENS ENS 0 V = V(VIN) * V(EG)
 REN ENS EN 1k
 
-* 1 nS across each junction and trtol=3: without them the enable edges stopped some runs on
+* 1 nS across each junction: with the default 1 pS the enable edges stopped some runs on
 * "timestep too small"
-.option gmin=1e-9 trtol=3
+.option gmin=1e-9
 
 .control
 set num_threads=1

@@ -14,9 +14,9 @@ RLOAD VOUT 0 1.2k
 .control
 set num_threads=1
 
-* each point continues from the last; the release is swept down to 90 C, since it fell below
-* 110 C at ff with the rppd at wcs
-dc temp 120 185 1
+* each point continues from the last, from below every release seen (106.5 C at ff with the rppd
+* at wcs), so that the first point cannot land tripped
+dc temp 100 185 1
 let hn = v(xdut.xcore.hot)/v(vin)
 meas dc tsd_trip_c when hn=0.5 rise=1
 set trip = "$&tsd_trip_c"

@@ -518,10 +518,15 @@ with the five drawn leaves extracted and the other blocks as schematics.
     was fixed (tt, 4.7 uF: 82.6 and 80.6 against 65.1 and 58.4 deg). Cause: the Metal1 shield under
     Cc puts 1.54 pF from BUF to VSS inside the extracted ldo_caps, and bench/model/caps.sp never
     drove BUF. Fix: an AC run on BUF, added into the model's BUF capacitance (75.1 and 70.2 deg).
-80. **Transients lost at enable edges with ngspice's trtol of 7** (enable and soft-start benches,
-    tt): "timestep too small" at VIN as EN falls (enable, 2.40 ms) and 7 us after EN returns
-    (soft start, 1.707 ms), where the hold ends. The project had run every deck at trtol = 1,
-    which halves the time step of every transient. Not cured by a smooth bias sink in the fixture
-    nor by 100 Newton iterations a point. Fix: trtol = 1 only in the enable deck and 3 in the soft
-    start's; the other decks run at ngspice's 7, which moved no printed figure by more than
-    0.05 mV or 0.1 % (loadstep, startup at ss_cold, ilim, linestep at tt).
+80. **Transients lost at ngspice's trtol of 7** (enable, soft-start, start-up and discharge
+    benches): "timestep too small" at VIN as EN falls (enable, tt, 2.40 ms), as EN rises (soft
+    start, tt, 0.30 and 1.707 ms, also at trtol 3), as the discharge bench's EN falls (ss_cold)
+    and on the power-up ramp (start-up, ss_cold, 22 uF, 50 mA, 70 us). The project runs every deck
+    at trtol = 1, which takes the time step of every transient down by two to three times; at
+    50 mA the solver's own microvolt noise on BUF, VG and the limit's detector sets the step.
+    Neither a smooth bias sink in the fixture nor 100 Newton iterations a point cured it. Fix:
+    trtol = 1 stays for every deck; the decks that start from an operating point and have no
+    enable edge (load step, line step, current limit, quiescent current, thermal hold) set 7. Against
+    trtol = 1 that moved the load step by 0.02 mV, the line step by 0.03 mV and the overshoot after a
+    short by 0.08 mV at most, 0.4 % of each figure, over the three corners (``signoff run
+    signoff/ldo.toml`` with every deck at 7, against the same run at 1).
