@@ -37,8 +37,13 @@ XMK2 SK SK VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 * the timer cap hangs from vin, so it starts charged at power-up and the operating point finds it
 * discharged, the released state
 XCDL VIN DLY cap_cmim w=26u l=26u                           $ 1 pF: 60 us at tt, 110 us at 3.3 V
-* once the ramp is well above vref, a vin step's charge on the timer drains to vss
-XMDK DLY SS VSS VSS sg13_hv_nmos w=5u l=1u ng=1             $ uA at the ramp's top: a 1.7 V step in 1 us
+* once the hold has ended, a vin step's charge on the timer drains to vss; rstb latches the timer
+* low, so only power-up (cdl), hot (xmdh) or en (onb) can start a hold
+* xmdk's gate follows rstb ~1 us late, so the hold still ends on the slow drain through xmd0-7 and
+* the latch closes only once rstb is high
+XMDK DLY DK VSS VSS sg13_hv_nmos w=1u l=2u ng=1              $ sinks ~1.7 uA for a 1.7 V step in 1 us; xmdh wins while hot
+XRDK RSTB DK VSS rppd w=0.5u l=1950u b=0                     $ 1 Mohm
+XCDK DK VSS cap_cmim w=26u l=26u                             $ 1 pF
 * eight half fingers of the ibias diode in series, ~15 nA: pb and nb overshoot while the bias starts
 XMD0 DLY IBIAS DS1 VSS sg13_hv_nmos w=0.5u l=2u ng=1
 XMD1 DS1 IBIAS DS2 VSS sg13_hv_nmos w=0.5u l=2u ng=1

@@ -9,6 +9,8 @@ XMA NA NA VSS VSS sg13_hv_nmos w=20u l=5u ng=2              $ 100 um2 against of
 XMB G NA SB VSS sg13_hv_nmos w=160u l=5u ng=16              $ 8 x ma, 0.14 uA at 27 C
 XRS SB VSS VSS rppd w=0.5u l=1000u b=0                      $ rs, 0.51 Mohm
 XRPT VIN G VSS rppd w=0.5u l=3990u b=0                      $ rptat, sets the trip; 0.29 V below vin at 27 C
+* g follows a fast vin edge: through rptat alone it lags, and mcp trips on a 1 us step
+XCG G VIN cap_cmim w=52u l=52u                              $ 4 pF against g's ~0.3 pF to vss: mcp sees ~5 % of a step
 
 * comparator: mcp turns on once the ptat drop exceeds its vsg
 XMCP X G VIN VIN sg13_hv_pmos w=80u l=10u ng=8              $ weak inversion, 800 um2 against offset
