@@ -29,7 +29,8 @@ XIDW PD NB VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 XMNW PD PD VSS VSS sg13_hv_nmos w=1u l=2u ng=1              $ unit of mpd
 
 * source degeneration of m6 and its replicas, 10 kohm units in their ratios
-* gm6 x rs ~ 2.4: the v1 loop's gain no longer grows with n
+* gm6 x rs is only 0.74 at ss, -40 C, 3.3 V, 0.5 mA and 0.58 at ss, -40 C, 1.6 V, 50 mA, so rs takes
+* about 40 % off gm6 and the v1 loop's gain still grows with n
 XR6 S6 VSS VSS rppd w=0.5u l=20u b=0                        $ rs
 XR6L1 S6L L1 VSS rppd w=0.5u l=20u b=0                      $ 2 rs for m6/2
 XR6L2 L1 VSS VSS rppd w=0.5u l=20u b=0
