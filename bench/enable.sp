@@ -14,9 +14,9 @@ RLOAD VOUT 0 {iload > 0 ? 1.2/iload : 1e12}
 VENS ENS 0 PWL(0 0 1.5m 0 1.501m 3.3 3.3m 3.3 3.301m 0 3.5m 0 5.5m 1.2 7.5m 0)
 REN ENS EN 1k
 
-* 1 nS across each junction and 50 iterations a time point: with the defaults the enable edges
+* 0.1 nS across each junction and 50 iterations a time point: with the defaults the enable edges
 * stopped some runs on "timestep too small"
-.option gmin=1e-9 itl4=50
+.option gmin=1e-10 itl4=50
 
 .control
 set num_threads=1
