@@ -530,3 +530,46 @@ with the five drawn leaves extracted and the other blocks as schematics.
     trtol = 1 that moved the load step by 0.02 mV, the line step by 0.03 mV and the overshoot after a
     short by 0.08 mV at most, 0.4 % of each figure, over the three corners (``signoff run
     signoff/ldo.toml`` with every deck at 7, against the same run at 1).
+81. **A fast line step tripped the thermal comparator** (line_step_fast, ff_hot, 50 mA, 4.7 uF: VOUT
+    fell 994.6 mV; F1 of the fifth review). Cause: ldo_tsd's node G hangs from VIN through the
+    2 Mohm RPTAT with ~0.3 pF to VSS, so it lags a 1 us edge, MCP's VSG rises and HOT starts the
+    hold with the pass device off. Fix: 4 pF from VIN to G; 2 pF still let VSG rise 123 mV on a
+    1.7 V step at ff_hot, 4 pF 82 mV, and HOT stays low (bench/blocks/tsd_step.sp).
+82. **A line step soon after any start reset the soft start** (F3). Cause: CDL couples the step
+    into DLY, and XMDK drained DLY only once SS was well above its threshold. Fix: XMDK's gate
+    follows RSTB through 1 Mohm and 1 pF, so the timer is held low once the hold has ended and only
+    power-up, EN and HOT start a hold (bench/blocks/ss_ramp.sp: a 10 us HOT pulse after the ramp
+    still sets it). The ~1 us delay keeps the latch from closing at the gates' threshold, where a
+    trial without it stopped the soft-start bench on "timestep too small".
+83. **Current out of VIN with VOUT held by another supply** (reverse_hold, 22 uF, VIN at 0 V:
+    7.6 mA at tt; F2). Cause: PMOS devices with a terminal on VG or VOUT keep their wells on VIN,
+    so their junctions forward-bias, and the VG pull-ups' channels conduct from VG into the
+    collapsed VIN because their VIN-powered gates sit at 0 V. Tried: every such well on VW (XMB,
+    XMVG, both XMPG, XSVG, XI2, MS1 and the limit mirror), the pull-ups' sources on VW, then the
+    soft-start hold from VIN through a switch that the reverse flag opens; the row then reads
+    21.2 / 18.1 / 24.7 uA (tt / ss_cold / ff_hot). But with those changes the enable bench stops
+    on "timestep too small" as EN crosses its threshold at tt and ss_cold, and the reverse bench
+    at its falling edge at ss_cold; in shutdown the reverse comparator loses its NB bias, so RV,
+    which now switches the pull-ups' supply, floats. A weak VIN-gated pull-down on RV moved the
+    stop to the rising threshold. Not fixed; the blocks stay as they were and reverse_hold is
+    listed in signoff/pending.
+84. **A cascode on M7B** (L1 of the fifth review: 52/0.6 um from two stacked diodes on 1/8 uA):
+    63.4 deg at ss_cold_hv, 0.5 mA, but Newton no longer found the operating point at 3.3 V, even
+    from the exact solution, and the AC runs at ff_cold_hv (0 mA, 4.7 uF) and ff_hot (0.5 mA,
+    22 uF) gave no figure. Cause: the cascode takes away VG's conductance to ground, which M7B's
+    DIBL had supplied (an ideal bias source failed the same way). Not kept.
+85. **M7A and M7B at l = 1.5 um** (L1): the crossings' phase margin rose from 36.5 to 46.8 deg
+    (ss_cold_hv, 0.5 mA, 22 uF), 50.5 deg at ff_cold_hv, gain margin 9.27 dB; drawn, LVS clean.
+    But at ff_hot every operating point then needed gmin and source stepping, 1 to 2 minutes a
+    point, and a seed written at ff_hot made ss_cold step instead (61 s against 9 s for one
+    stability point), which the trim bench's twenty samples and thirteen points each cannot
+    afford in CI. Not kept; the 0.6 um mirror stays and the crossings' row stays pending.
+86. **The Metal1 shield under Cc moved off BUF** (L2). On VSS: 70.0 deg at the cold crossing but
+    46.2 deg and 8.2 dB at ss_cold, 50 mA, 4.7 uF, because CXC's 0.40 pF to ground loads V1
+    through Cc. On Metal3 (estimated 0.6 pF BUF to VSS, 0.8 pF BUF to CXC): ss_cold, 50 mA, 4.7 uF
+    fell from 60.0 to 49.3 deg, the extra BUF-to-CXC capacitance adding to Cs. Neither drawn; the
+    shield stays on BUF.
+87. **Enable thresholds from DC sweeps** (enable bench, to avoid the threshold flip in a
+    transient): with VIN held at its supply in DC, the first point, the regulator disabled, failed
+    gmin and source stepping at tt, and the run was stopped. Not kept; the thresholds stay on the
+    2 ms EN ramps of the transient.
