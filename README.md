@@ -173,7 +173,8 @@ committed).
     make check      # what CI runs: tests, layout, rule script, every signoff configuration
     make layout     # the drawn leaves to build/gds/CELL.gds (never committed)
     make crossings  # outside CI: loop, start-up and block benches at the range crossings
-    make crossings-modes  # outside CI: the mode benches at the range crossings
+    make crossings-modes  # outside CI: the mode benches at the range crossings, judged by signoff
+    make benchtime  # outside CI: each bench's CPU time over its points, to doc/bench_time.rst
     make plan       # the floorplan and doc/core.png
     make datasheet  # outside CI: the datasheet's curves to doc/figures/ (F="psr noise" for some)
 
@@ -192,22 +193,24 @@ sign-off.
   ldo_div, and the modes ldo_en, ldo_ss, ldo_ilim, ldo_tsd, ldo_rev); `ldo_top.sp` wires them (not a listed cell), `wireload.sp` holds the estimated wire
   loads; `gen_div.py` writes `ldo_div.sp`, `gen_caps.py` writes `ldo_caps.sp`.
 - `bench/`: the regulator's benches (plain ngspice decks, `fixture.sp` around the macro, which
-  drives EN high through 1 kohm); the modes' benches are `enable.sp`, `softstart.sp`, `ilim.sp`,
-  `tsd.sp`, `tsd_trip.sp`, `reverse.sp`, `trim_open.sp` and `dropout_limit.sp`;
-  `crossings_modes` runs them at the range crossings (`make crossings-modes`);
+  drives EN high through 1 kohm); the modes' benches are `enable.sp`, `discharge.sp`,
+  `softstart.sp`, `ilim.sp`, `tsd.sp`, `tsd_trip.sp`, `reverse.sp`, `reverse_hold.sp`,
+  `line_step_fast.sp`, `trim_open.sp` and `dropout_limit.sp`; `crossings_modes` writes the
+  configuration that runs them at the range crossings (`make crossings-modes`);
   `bench/blocks/`: block benches used while designing, run by `bench/blocks/run`;
   `bench/model/`: the block runs that the model is fitted to.
 - `model/ldo.va`: the behavioural model (Verilog-A for OpenVAF).
 - `gloam/`: the trim procedure (`trim.py`), the trim bench (`trim_bench.py`) with its ngspice
   runner (`spice.py`), and the measurements the benches' scripts make (`loopgain.py`,
   `measure.py`, `noise_share.py`, reading ngspice's tables through `wrdata.py`), the model bench
-  (`model_bench.py`) with its fits (`fit.py`), and the model's long records (`records.py`);
-  `tests/`: their tests.
+  (`model_bench.py`) with its fits (`fit.py`), the model's long records (`records.py`), and the
+  benches' CPU time (`benchtime.py`); `tests/`: their tests, with their inputs in `tests/cases/`.
 - `layout/`: `core.py` writes the drawn leaves (one module a block), `kit.py` makes the kit's PCells,
   `rules.py` measures LU.b and the wide-metal spacing on every written GDS, `plan.py` the floorplan.
 - `signoff/`: `ldo.toml` (the configuration), `ldo.limits.toml` (the specification's locked rows),
   one kind-analog configuration a drawn leaf, `crossings.toml`, `mismatch.toml`, and `pending`.
 - `tests/faults/`: the planted faults, each a patch.
 - `doc/`: `datasheet.rst`, `design_review.rst` (the review findings and what covers each),
-  `failures.rst`, `crossings.rst`, `core.png` (written by `layout/plan.py`), and `figures/`, the
-  datasheet's curves, written by `figures.py` (`make datasheet`).
+  `failures.rst`, `crossings.rst`, `bench_time.rst` (written by `make benchtime`), `core.png`
+  (written by `layout/plan.py`), and `figures/`, the datasheet's curves, written by `figures.py`
+  (`make datasheet`).
