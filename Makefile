@@ -57,7 +57,8 @@ opguess: layout
 
 # the datasheet's curves to doc/figures/NAME.png, all or F="psr noise"
 # loadstep_model and model_* read the last finished `signoff sim $(CONFIG) model`, kept in
-# build/records, so that run must have been made once at every corner
+# build/records, so that run must have been made once at every corner with GLOAM_MODEL_DATASHEET=1
+# in the environment, which adds the transistors' margins, noise and PSR that CI leaves out
 datasheet: layout
 	python3 doc/figures.py $(F)
 
