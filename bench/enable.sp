@@ -21,7 +21,7 @@ REN ENS EN 1k
 .control
 set num_threads=1
 save v(vout) v(vin) v(en) v(xdut.xcore.on) i(vens) i(vsup) @c.xf.cin[i] @b.xf.bibs[i] @r.xf.rbs[i]
-tran 1u 7.5m 0 10u
+tran 1u 7.5m 0 2u
 
 * vin pin current: the supply's less the fixture's input capacitor and bias source
 * a 0 V ammeter in the vin lead stopped the transient at power-up, so the pin current is computed

@@ -4,8 +4,6 @@
 .include $ROOT/bench/fixture.sp
 .include $ROOT/bench/optran.sp
 .include $ROOT/bench/opguess.sp
-* ngspice's trtol of 7: from the operating point, with no enable edge, it halves the run's time
-.option trtol=7
 .param cout=4.7u
 VSUP VS 0 PWL(0 {vdd} 1.3m {vdd} 1.35m 1.4)
 XF VS VIN 0 VOUT VREF IBIAS T0 T1 T2 T3 T4 EN ldo_fixture code=16 cout={cout}

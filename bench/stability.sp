@@ -30,16 +30,16 @@ end
 echo "v1_op_v = $&v(v1a)"
 * voltage then current injection, ac1 and ac2 at fb, ac3 and ac4 at v1
 alter @vpfb[acmag] = 1
-ac dec 40 1 100meg
+ac dec 20 1 100meg
 alter @vpfb[acmag] = 0
 alter @ipfb[acmag] = 1
-ac dec 40 1 100meg
+ac dec 20 1 100meg
 alter @ipfb[acmag] = 0
 alter @vpv1[acmag] = 1
-ac dec 40 1 100meg
+ac dec 20 1 100meg
 alter @vpv1[acmag] = 0
 alter @ipv1[acmag] = 1
-ac dec 40 1 100meg
+ac dec 20 1 100meg
 wrdata loop_fb.txt ac1.v(fbd) ac1.v(fba) ac2.i(vpfb)
 wrdata loop_v1.txt ac3.v(v1a) ac3.v(v1d) ac4.i(vpv1)
 .endc

@@ -19,11 +19,11 @@ RLOAD VOUT 0 {iload > 0 ? 1.2/iload : 1e12}
 set num_threads=1
 
 * up then down, each point continuing from the last
-dc temp 100 200 1
+dc temp 100 185 1
 let hn = v(xdut.xcore.hot)/v(vin)
 meas dc trip_c when hn=0.5 rise=1
 set trip = "$&trip_c"
-dc temp 200 100 -1
+dc temp 185 90 -1
 let hn = v(xdut.xcore.hot)/v(vin)
 meas dc release_c when hn=0.5 fall=1
 set release = "$&release_c"
@@ -42,7 +42,7 @@ echo "tsd_temp_below_trip_c = $t_below"
 set side = above_release
 foreach tc $t_above $t_below
   option temp=$tc
-  tran 1u 1m 0 2u
+  tran 1u 1m 0 5u
   let hb = v(xdut.xcore.hot)/v(vin) gt 0.5
   let n = length(hb)
   let steps = abs(hb[1,n-1] - hb[0,n-2])

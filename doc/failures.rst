@@ -526,7 +526,9 @@ with the five drawn leaves extracted and the other blocks as schematics.
     50 mA the solver's own microvolt noise on BUF, VG and the limit's detector sets the step.
     Neither a smooth bias sink in the fixture nor 100 Newton iterations a point cured it. Fix:
     trtol = 1 stays for every deck; the decks that start from an operating point and have no
-    enable edge (load step, line step, current limit, quiescent current, thermal hold) set 7. Against
+    enable edge (load step, line step, quiescent current, thermal hold) set 7. The current-limit
+    deck ran at 7 on the earlier circuits but stopped at ss_cold and at ss_cold_hv once F1 and F3
+    were in, so it runs at 1 again. Against
     trtol = 1 that moved the load step by 0.02 mV, the line step by 0.03 mV and the overshoot after a
     short by 0.08 mV at most, 0.4 % of each figure, over the three corners (``signoff run
     signoff/ldo.toml`` with every deck at 7, against the same run at 1).
@@ -573,3 +575,7 @@ with the five drawn leaves extracted and the other blocks as schematics.
     transient): with VIN held at its supply in DC, the first point, the regulator disabled, failed
     gmin and source stepping at tt, and the run was stopped. Not kept; the thresholds stay on the
     2 ms EN ramps of the transient.
+88. **The enable deck at a 10 us step limit** stopped with "timestep too small" at ss_cold as EN
+    crossed its threshold on the ramp, once items 81 and 82 were in; a 2 us limit, as the deck
+    had before, runs at the three corners. At sf_cold_lv, ff_hot_lv and ss_pass_bcs the same stop
+    remains (doc/crossings.rst), so a DC measure of the thresholds is still wanted (item 87).
