@@ -15,6 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FOLDER = os.path.join(ROOT, "build", "benchtime")
 LOG = os.path.join(FOLDER, "ngspice.log")
 SUMMARY = os.path.join(FOLDER, "runs.log")
+COMMIT = os.path.join(FOLDER, "commit")
 
 WRAPPER = """#!/bin/sh
 exec /usr/bin/time -a -o "{log}" -f "%U %S $PWD" "{ngspice}" "$@"
@@ -42,10 +43,14 @@ def write_wrapper():
 
 def run(configs):
     os.makedirs(FOLDER, exist_ok=True)
-    for path in (LOG, SUMMARY):
+    for path in (LOG, SUMMARY, COMMIT):
         if os.path.exists(path):
             os.remove(path)
     env = dict(os.environ, PATH=write_wrapper() + os.pathsep + os.environ["PATH"])
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip()
+    with open(COMMIT, "w") as f:
+        f.write(commit + "\n")
     failed = []
     for config in configs:
         start_wall, start = time.time(), os.times()
@@ -157,8 +162,8 @@ def main(argv):
         return 0
     if argv and argv[0] == "table" and len(argv) == 1:
         try:
-            commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                    text=True).stdout.strip()
+            with open(COMMIT) as f:
+                commit = f.read().strip()
             print(table(read(LOG), read_summary(SUMMARY), commit, os.cpu_count()), end="")
         except (OSError, TimeError) as exc:
             print(f"benchtime: {exc}", file=sys.stderr)
