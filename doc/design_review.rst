@@ -328,3 +328,84 @@ given below. D3 and D4 belong to the supply-rejection stage and stay open.
        0.003 uA (``signoff sim signoff/ldo.toml trim_open --corner ff_hot``, run earlier in this stage
        before the limit and the driver's change; ldo_div unchanged since).
      - trim_open bench: rows trim_open, trim_open_current
+
+Review of the landed modes and of the whole-macro plan
+------------------------------------------------------
+
+Three readers ran short benches on the extracted leaves of the landed modes (F1 to F3: protections
+through supply steps; L1, L2: the loop at the cold 3.3 V crossings; C1: the model's margin at
+ff_hot; P1: the supply rejection at 100 kHz split by path), and one reader checked the plan of the
+whole-macro stage by reading (W1 to W5). **Run V** is the run of every configuration that CI runs
+(``python3 -m gloam.benchtime run`` with CI's configurations, the same runs as ``make benchtime``)
+on commit 2986389, 2026-12-25, with the five drawn leaves extracted and the other blocks as
+schematics; ``make crossings-modes`` ran beside it (doc/crossings.rst). The commits after it change
+the enable deck's step limit, the current-limit deck's trtol, the stability bench's points per
+decade and the thermal bench's sweep range, and are covered by the CI run that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 34 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - F1
+     - VIN 1.6 -> 3.3 V in 1 us at ff_hot, 50 mA, 4.7 uF: G lags VIN, HOT pulses and the hold
+       turns the pass device off under load; VOUT falls 584 mV.
+     - serious
+     - 4 pF from VIN to G (failures item 81). Run V: line_step_fast 18.2 to 18.7 mV at 50 mA and
+       30.3 to 30.7 mV at no load over the three corners (limit 40 mV), HOT stays low, the soft
+       start does not reset; the brown-out dip at 50 mA is at most 1.15 mV (584 mV before).
+     - line_step_fast at every corner; softstart_dip_brownout; bench/blocks/tsd_step.sp
+   * - F2
+     - VOUT held at 1.2 V by another supply with VIN at 0 V: 7.6 mA (tt) to 8.6 mA (ff_hot) out of
+       VIN through wells and pull-up channels on VIN.
+     - serious
+     - Open. Moving every such well and the pull-ups' sources onto VW met the row (18 to 25 uA)
+       but stopped the enable and reverse benches on "timestep too small"; not kept (failures
+       item 83). Run V: 7.0 to 8.6 mA; listed in signoff/pending.
+     - reverse_hold at every corner
+   * - F3
+     - A line step within ~1 ms of any start sets the soft-start hold again (264 mV at ss_cold).
+     - serious
+     - XMDK follows RSTB through 1 Mohm and 1 pF, so the timer stays low once the hold ends
+       (item 82). Run V: the first edge of line_step_fast lands 0.49 to 0.55 ms after VOUT reaches
+       90 %, and the soft start does not reset at any corner.
+     - line_step_fast; bench/blocks/ss_ramp.sp (a HOT pulse still sets the hold)
+   * - L1
+     - ss, -40 C, 3.3 V, 0.5 mA: M7B's DIBL runs the mirror at 68 : 1, node A's pole falls onto the
+       V1 loop's crossing; 36.5 deg.
+     - serious
+     - Open. A cascode lost the operating point at 3.3 V; a 1.5 um mirror met the row (46.8 deg)
+       but made every operating point at ff_hot step through gmin and source stepping, past
+       CI's time (items 84, 85). The comment on M6's degeneration now gives the measured
+       gm6 x Rs. Run V: 36.5 deg; listed in signoff/pending.
+     - crossings row phase_margin
+   * - L2
+     - The Metal1 shield on BUF puts 1.54 pF on BUF, a pole near 5.4 MHz.
+     - serious
+     - Open. The shield on VSS or on Metal3 cost ss_cold at 50 mA more than it gained (item 86).
+     - crossings row phase_margin
+   * - C1
+     - The model counts M7B's output conductance twice; its margin reads 26.0 deg at ff_hot.
+     - serious
+     - The factor is referred to the block run's VG; node A's pole and BUF's shield
+       capacitance are fitted (items 76 to 79). Run V: model_phase_margin 52.6 deg worst
+       (ff_hot, 22 uF), model_load_step 2.2 to 3.7 %; the bleeder fault now fails the row at
+       every corner (39.6, 42.1 and 38.8 deg, ``signoff sim ... model_margin`` on a patched copy).
+     - rows model_phase_margin, model_load_step; fault bleeder_unit
+   * - P1
+     - psr_100k 28.4 / 26.9 dB (tt / ss_cold, 4.7 uF): the trim mux's switch gates carry VIN into
+       FB.
+     - serious for the stretch row
+     - Open: the supply-rejection stage.
+     - psr_100k (stretch)
+   * - W1 to W5
+     - The whole-macro stage's plan: simulation cost of a drawn pass leaf, the macro's own LVS
+       netlist, the Kelvin sense and star ground, replicas inside the array, the thermal design
+       case.
+     - serious
+     - Open: the whole-macro stage.
+     - (that stage)
