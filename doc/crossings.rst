@@ -424,24 +424,30 @@ bleeder and the active pull-down remove the overshoot's charge. Three more phase
 Mode benches
 ------------
 
-``bench/crossings_modes -b enable -b ilim -b tsd -b tsd_trip -b reverse -b trim_open`` on commit
-4d27827 (the circuits of the CI run, run U in the README), 2026-12-25, 43 min on 3 cores: every
-mode bench but the soft start, at all twelve crossings, each judged against its own rows of
-signoff/ldo.toml. The soft-start bench was not run at the crossings (about 3 CPU-hours); it is
-still to be run with ``make crossings-modes``. No figure that was printed is past its limit. What
-could not be read:
+``make crossings-modes`` writes build/crossings_modes.toml with ``bench/crossings_modes`` from the
+corners and cells of signoff/crossings.toml and the mode benches and rows of signoff/ldo.toml, and
+``signoff run`` judges it. It ran on commit 2986389 (run V in doc/design_review.rst), 2026-12-25,
+with every mode bench but the soft start (``bench/crossings_modes enable discharge ilim tsd
+tsd_trip reverse reverse_hold line_step_fast trim_open``); the soft-start bench has not been run
+at the crossings (about 4 CPU-hours). The verdict was SIGNOFF FAIL, for the rows listed below.
 
-- enable: the bench stopped with "timestep too small" at VIN as EN crossed its threshold at
-  ff_hot_lv (13.50 ms), sf_cold_lv (15.41 ms) and ss_pass_bcs (13.77 ms), as it once did at
-  ss_cold (doc/failures.rst, items 63 and 70); at ss_hot_lv VOUT never fell below 0.1 V after EN
-  went low, so the discharge time and the figures after it were not printed;
-- tsd_trip: at ff_pass_wcs and split_rw_cb_ff the swept-down release was not found, so neither
-  trip nor release was printed there;
-- tsd: its end-state figures are printed as ranges over the bench's two cases, which the script
-  reads as unparsed; its rows were read.
+- enable: the bench stopped with "timestep too small" at VIN as EN crossed its threshold on the
+  ramp at sf_cold_lv, ss_pass_bcs and split_rw_cb_ss, so signoff took no figure of that run;
+  ff_hot_lv, which stopped in the earlier run, now gives its figures. That run's deck had a 10 us
+  step limit; the deck as committed has 2 us (doc/failures.rst, item 88) and has not been run
+  again at the crossings. The pin and shutdown currents printed before the stop are in the table.
+- ilim: at ss_cold_hv the current-limit deck, then at trtol 7, stopped at 1.52 ms; with trtol 1,
+  as committed, ``signoff sim build/crossings_modes.toml ilim --corner ss_cold_hv`` gives the
+  figures in the table.
+- reverse_hold: 7.0 to 8.6 mA at every crossing against 100 uA, as at the three corners (F2 of
+  the design review, open).
 
-Reverse current is highest at ff_cold_hv (43.4 mA, limit 50) and sf_cold_lv (36.8 mA); the
-driver's reach in dropout is least at ss_hot_lv (1.365 x, limit 1.35).
+Every other row holds at every crossing. The output discharge, which did not reach 0.1 V within the
+earlier bench's 8 ms at ss_hot_lv, takes 12.3 ms there in the discharge bench's 30 ms record. The
+thermal release, which the earlier sweep down to 110 C missed at ff_pass_wcs and split_rw_cb_ff, is
+read at every crossing from the sweep down to 90 C. Reverse current is highest at ff_cold_hv
+(43.4 mA, limit 50 mA), and the driver's reach in dropout is least at ss_hot_lv (1.365 x, limit
+1.35 x). The table gives the worst figure of each crossing over the row's points.
 
 .. list-table::
    :header-rows: 1
@@ -463,54 +469,54 @@ driver's reach in dropout is least at ss_hot_lv (1.365 x, limit 1.35).
    * - en_rising
      - at most 1 V
      - 0.9132
-     - -
-     - -
+     - 0.6781
+     - 0.599
      - 0.8225
-     - -
+     - no figure
      - 0.7897
-     - -
+     - no figure
      - 0.774
-     - 0.7603
+     - no figure
      - 0.7604
      - 0.7739
      - 0.774
    * - en_falling
      - at least 0.4 V
      - 0.7371
-     - -
-     - -
-     - 0.6474
-     - -
+     - 0.5384
+     - 0.4595
+     - 0.6475
+     - no figure
      - 0.5721
-     - -
+     - no figure
      - 0.5544
-     - 0.6661
+     - no figure
      - 0.6656
      - 0.5546
      - 0.5544
    * - en_hysteresis
      - at least 50 mV
      - 176.1
-     - -
-     - -
+     - 139.7
+     - 139.6
      - 175
-     - -
+     - no figure
      - 217.7
-     - -
+     - no figure
      - 219.6
-     - 94.2
+     - no figure
      - 94.85
      - 219.3
      - 219.6
    * - en_pin_current
      - at most 1 uA
      - 0.6058
-     - -
-     - -
+     - 0.05699
+     - 0.07656
      - 0.7861
-     - -
+     - 0.075
      - 0.454
-     - -
+     - 0.06878
      - 0.4821
      - 0.06878
      - 0.06878
@@ -518,88 +524,74 @@ driver's reach in dropout is least at ss_hot_lv (1.365 x, limit 1.35).
      - 0.4821
    * - shutdown_current
      - at most 1 uA
-     - 0.003784
-     - -
-     - -
+     - 0.003785
+     - 0.09026
+     - 0.2198
      - 0.02437
-     - -
-     - 0.1232
-     - -
-     - 0.4055
+     - 0.00252
+     - 0.1231
+     - 0.002196
+     - 0.4054
      - 0.00216
-     - 0.002164
-     - 0.3912
-     - 0.4063
+     - 0.002162
+     - 0.3911
+     - 0.406
    * - discharge_time
      - at most 30 ms
      - 2.555
-     - -
-     - -
+     - 12.33
+     - 9.418
      - 2.143
-     - -
+     - 7.819
      - 3.471
-     - -
+     - 8.47
      - 3.324
-     - 8.471
+     - 8.47
      - 8.47
      - 3.324
      - 3.324
-   * - reverse_current
-     - at most 50 mA
-     - 27.52
-     - 12.64
-     - 20.91
-     - 43.42
-     - 36.77
-     - 16.97
-     - 35.9
-     - 17.86
-     - 26.73
-     - 33.5
-     - 20.72
-     - 17.92
    * - current_limit
      - 75 to 150 mA
-     - 93.28 to 93.28
-     - 96.84 to 96.84
-     - 101.3 to 101.3
-     - 98.27 to 98.27
-     - 88.38 to 88.38
-     - 105.1 to 105.1
-     - 89.66 to 89.66
-     - 103.5 to 103.5
-     - 86.43 to 86.43
-     - 89.66 to 89.66
-     - 103.5 to 103.5
-     - 107.8 to 107.8
+     - 93.28
+     - 96.84
+     - 101.3
+     - 98.27
+     - 88.38
+     - 105.1
+     - 89.66
+     - 103.6
+     - 86.43
+     - 89.66
+     - 103.6
+     - 107.8
    * - short_circuit
      - 75 to 150 mA
-     - 97.78 to 97.78
-     - 101.5 to 101.5
-     - 105.6 to 105.6
-     - 102.8 to 102.8
-     - 91.93 to 91.93
-     - 109.3 to 109.3
-     - 93.53 to 93.53
-     - 107.7 to 107.7
-     - 89.98 to 89.98
-     - 93.53 to 93.53
-     - 107.7 to 107.7
-     - 112.1 to 112.1
+     - 97.78
+     - 101.5
+     - 105.6
+     - 102.8
+     - 91.93
+     - 109.3
+     - 93.53
+     - 107.7
+     - 89.98
+     - 93.53
+     - 107.7
+     - 112.1
    * - limit_release
      - at most 40 mV
      - 10.27
-     - 17.27
-     - 19.28
+     - 16.84
+     - 19.23
      - 11.03
      - 11.12
-     - 19.18
-     - 12.47
-     - 17.75
+     - 18.95
+     - 12.48
+     - 17.08
      - 11.36
      - 11.94
-     - 18.09
-     - 19.65
+     - 18.01
+     - 18.96
    * - current_limit_dropout
      - at least 55 mA
      - 84.12
@@ -633,45 +625,73 @@ driver's reach in dropout is least at ss_hot_lv (1.365 x, limit 1.35).
      - 1.41
      - 1.365
      - 1.571
-     - 1.629
+     - 1.628
      - 1.548
      - 1.432
      - 1.489
-     - 1.514
+     - 1.515
      - 1.41
      - 1.489
-     - 1.514
+     - 1.515
      - 1.571
+   * - reverse_current
+     - at most 50 mA
+     - 27.41
+     - 12.64
+     - 20.95
+     - 43.41
+     - 36.76
+     - 16.96
+     - 35.9
+     - 17.85
+     - 26.5
+     - 33.48
+     - 20.71
+     - 17.9
+   * - reverse_hold
+     - at most 100 uA
+     - 6993
+     - 7443
+     - 8586
+     - 8473
+     - 8078
+     - 7693
+     - 6996
+     - 8580
+     - 6993
+     - 6996
+     - 8580
+     - 8586
    * - tsd_trip
      - 130 to 180 C
-     - 168.5 to 168.5
-     - 170.5 to 170.5
-     - 141.5 to 141.5
-     - 138.5 to 138.5
-     - 147.5 to 147.5
-     - 162.5 to 162.5
-     - 175.5 to 175.5
-     - -
-     - 170.5 to 170.5
-     - 175.5 to 175.5
-     - -
-     - 138.5 to 138.5
+     - 168.5
+     - 170.5
+     - 141.5
+     - 138.5
+     - 147.5
+     - 162.5
+     - 175.5
+     - 134.5
+     - 170.5
+     - 175.5
+     - 134.5
+     - 138.5
    * - tsd_release
      - 15 to 35 C
-     - 29 to 29
-     - 27 to 27
-     - 26 to 26
-     - 27 to 27
-     - 27 to 27
-     - 27 to 27
-     - 26 to 26
-     - -
-     - 27 to 27
-     - 26 to 26
-     - -
-     - 27 to 27
+     - 29
+     - 27
+     - 26
+     - 27
+     - 27
+     - 27
+     - 26
+     - 28
+     - 27
+     - 26
+     - 28
+     - 27
    * - tsd_hold_above_release
-     - at most 0.5 edges
+     - at most 0.5
      - 0
      - 0
      - 0
@@ -685,7 +705,7 @@ driver's reach in dropout is least at ss_hot_lv (1.365 x, limit 1.35).
      - 0
      - 0
    * - tsd_hold_below_trip
-     - at most 0.5 edges
+     - at most 0.5
      - 0
      - 0
      - 0
@@ -698,31 +718,45 @@ driver's reach in dropout is least at ss_hot_lv (1.365 x, limit 1.35).
      - 0
      - 0
      - 0
+   * - line_step_fast
+     - at most 40 mV
+     - 30.48
+     - 31.48
+     - 30.32
+     - 29.46
+     - 30.42
+     - 30.74
+     - 30.84
+     - 31.46
+     - 31.14
+     - 29.98
+     - 31.48
+     - 30.34
    * - trim_open
      - at most 0.5 mV
-     - 0.0003875
-     - 1.124e-06
-     - 1.274e-05
-     - 0.0003883
-     - 6.606e-07
-     - 5.527e-05
-     - 1.422e-05
-     - 6.62e-08
-     - 0.0001003
-     - 1.422e-05
-     - 6.62e-08
-     - 2.051e-05
+     - 2.018e-06
+     - 1.148e-06
+     - 1.091e-05
+     - 1.041e-05
+     - 6.767e-07
+     - 2.576e-06
+     - 1.353e-05
+     - 1.01e-07
+     - 9.264e-06
+     - 1.353e-05
+     - 1.01e-07
+     - 4.693e-07
    * - trim_open_current
      - at most 1 uA
-     - 1.108e-06
-     - 5.684e-08
-     - 2.043e-07
-     - 2.302e-06
-     - 6.928e-08
+     - 9.237e-08
      - 2.132e-08
-     - 6.573e-08
-     - 1.066e-07
-     - 5.933e-07
-     - 6.573e-08
-     - 1.066e-07
-     - 2.274e-07
+     - 9.77e-08
+     - 9.237e-08
+     - 1.172e-07
+     - 1.35e-07
+     - 8.704e-08
+     - 2.487e-07
+     - 2.22e-07
+     - 8.704e-08
+     - 2.487e-07
+     - 2.132e-07
