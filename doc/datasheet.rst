@@ -92,6 +92,10 @@ reports such runs as "schematic" because two blocks are not drawn. The runs are:
 The circuits are the same in all four; only the model and the benches' printing changed between
 35b8cf9 and 1c69db9. The CI run on commit b03cb10 (``.ci/run`` in a fresh clone, 20 min 33 s, every
 configuration SIGNOFF PASS) reproduced every figure of runs C, G, L and M to the printed digits.
+Run W, ``.ci/run`` on a clean clone of commit c65f67e (2026-12-25), with the mode blocks in place,
+gives the modes' characteristics below and the model's present agreement; the locked rows that the
+table above holds read the same in run W to the printed digits, but for the load step, which now
+starts from its operating point and reads 16.05 mV at worst (16.0 in run C).
 
 .. list-table::
    :header-rows: 1
@@ -273,28 +277,39 @@ COUT, corner 0 mA             0.1 mA           0.5 mA           1 mA            
 Modes: electrical characteristics
 ---------------------------------
 
-Run T (the ``signoff run signoff/ldo.toml`` step of CI on a clean clone of 5d6546f) on the five drawn
-leaves extracted, with the mode blocks as schematics; min and max are over tt, ss_cold and
-ff_hot (doc/design_review.rst, "Review of the modes stage").
+Run W (``.ci/run`` on a clean clone of c65f67e) on the five drawn leaves extracted, with the mode
+blocks as schematics; min and max are over tt, ss_cold and ff_hot (doc/design_review.rst).
 
 ======================================= =================================== ======= ======= ======= ====
 Parameter                               Conditions                          Min     Typ     Max     Run
 ======================================= =================================== ======= ======= ======= ====
-EN rising threshold (V)                 EN ramped 0 to 1.2 V in 2 ms        0.708   0.708   0.774   T
-EN falling threshold (V)                EN ramped 1.2 to 0 V in 2 ms        0.555   0.579   0.666   T
-EN pin current (uA)                     EN at 3.3 V through 1 kohm          0.069   0.107   0.482   T
-Shutdown current from VIN (uA)          EN low, no load                     0.002   0.046   0.392   T
-VOUT discharge to 0.1 V (ms)            EN low, 22 uF from 1.2 V            3.32    6.88    8.47    T
-Soft-start rise, 10 to 90 % (ms)        0 mA and 24 ohm, 4.7 and 22 uF      0.564   0.600   0.602   T
-Inrush above the load (mA)              22 uF, 0 mA and 24 ohm              38.7    48.8    48.8    T
-Current limit (mA)                      VOUT pulled to 1.1 V                86.4    95.5    107.8   T
-Short-circuit current (mA)              VOUT to VSS through 10 mohm         90.0    98.5    112.1   T
-Current limit at VIN 1.4 V (mA)         VOUT pulled to 1.1 V                84.1    91.9    98.2    T
-Overshoot after a short (mV)            short removed, no load              10.8    15.2    20.0    T
-Thermal trip (C)                        temperature swept up                138.5   156.5   170.5   T
-Thermal hysteresis (C)                  trip less release                   27      27      27      T
-Reverse current, peak (mA)              VIN 1.8 to 0 V in 1 us, 22 uF       20.9    26.7    27.5    T
+EN rising threshold (V)                 EN ramped 0 to 1.2 V in 2 ms        0.708   0.708   0.774   W
+EN falling threshold (V)                EN ramped 1.2 to 0 V in 2 ms        0.555   0.579   0.666   W
+EN pin current (uA)                     EN at 3.3 V through 1 kohm          0.069   0.107   0.482   W
+Shutdown current from VIN (uA)          EN low, no load                     0.002   0.046   0.392   W
+VOUT discharge to 0.1 V (ms)            EN low, 22 uF from 1.2 V            3.32    6.88    8.47    W
+Soft-start rise, 10 to 90 % (ms)        0 mA and 24 ohm, 4.7 and 22 uF      0.563   0.601   0.601   W
+Inrush above the load (mA)              22 uF, 0 mA and 24 ohm              38.4    48.7    48.7    W
+VOUT dip after a brown-out (mV)         VIN 1.0 V for 50 us, 24 ohm         0.000   0.001   1.15    W
+VOUT dip after a brown-out (mV)         the same, no load                   0.003   1.70    15.0    W
+VOUT dip after EN low for 100 us (mV)   24 ohm                              12.2    27.2    38.0    W
+Line step, 1 us edges (mV)              VIN 1.6 to 3.3 V and back, 4.7 uF   18.2    30.7    30.7    W
+Current limit (mA)                      VOUT pulled to 1.1 V                86.4    95.5    107.8   W
+Short-circuit current (mA)              VOUT to VSS through 10 mohm         90.0    98.5    112.1   W
+Current limit at VIN 1.4 V (mA)         VOUT pulled to 1.1 V                84.1    91.9    98.2    W
+Overshoot after a short (mV)            short removed, no load              10.8    15.2    19.9    W
+Thermal trip (C)                        temperature swept up                138.5   156.5   170.5   W
+Thermal hysteresis (C)                  trip less release                   27      27      27      W
+Reverse current, peak (mA)              VIN 1.8 to 0 V in 1 us, 22 uF       20.9    26.7    27.4    W
+Current out of VIN, VOUT held (mA)      VOUT 1.2 V from another supply,     7.0     7.6     8.6     W
+                                        VIN at 0 V
 ======================================= =================================== ======= ======= ======= ====
+
+The dip after EN returns under load cannot meet 5 mV: the bias has been off, so VOUT falls
+10.6 mV/us with 4.7 uF (2.3 mV/us with 22 uF) at 50 mA until the pass device conducts again, and
+the EN edge alone takes about 1 us. With VIN at 0 V and VOUT held by another supply, current flows
+back into VIN through the PMOS wells and the gate pull-ups that sit on VIN; the system must not
+hold VOUT up while VIN is removed, or must block that path outside the macro.
 
 Typical performance curves
 --------------------------
@@ -514,7 +529,11 @@ The model is fitted at one operating temperature and supply per corner; its supp
 linear about that supply.
 
 Run M is on the design before the mode blocks, the N = 26 driver and M6's degeneration. On the
-present circuits (run T) the load step agrees within 3.0 to 4.6 %; the model's own margin reads
-54.3 to 63.2 deg at tt and ss_cold, but 26.0 deg at ff_hot at 50 mA, at its V1 break, against
-85.2 deg on the transistors, a disagreement not yet found (signoff/pending). The model holds none
-of the mode blocks.
+present circuits (run W) the load step agrees within 2.2 to 3.7 %, and the model's own worst
+margin is 52.6 deg (ff_hot, 0 mA, 22 uF; 47.5 deg on the transistors there). M7B's output
+conductance is referred to the block run's VG, node A's pole is fitted at 0.5 and 50 mA, and the
+1.54 pF that the Metal1 shield puts on BUF inside the drawn ldo_caps is fitted too
+(doc/failures.rst, items 76 to 79). At tt with 0.5 to 1 mA the model's V1 loop still reads 10 to
+12 deg above the transistors'. In CI the model bench compares the load step only; the
+transistors' margins, noise and PSR beside the model's come from the same bench run with
+GLOAM_MODEL_DATASHEET=1. The model holds none of the mode blocks.

@@ -15,9 +15,10 @@ configurations, and every locked row is met at the three corners with those five
 extracted, the behavioural model's row included. The pass device and the divider stay schematics.
 The modes (enable with output discharge, soft start, current limit, thermal shutdown and
 reverse-current protection) are transistor blocks, still schematics, held by project rows at
-every corner; the results below say which runs made their figures, and that the whole
-configuration has not been run on the final commit. The datasheet is `doc/datasheet.rst`.
-`signoff/pending`, which CI prints, lists what is not met or not built.
+every corner, and ride through 1 us supply steps. Open, in `signoff/pending`, which CI prints:
+the current out of a collapsed VIN while another supply holds VOUT, the soft start's dip after an
+EN edge at load and after a brown-out at no load, and the phase margin at the cold 3.3 V
+crossings. The datasheet is `doc/datasheet.rst`.
 
 ![drawn core](doc/core.png)
 
@@ -58,77 +59,62 @@ takes Cc's bottom-plate capacitance off V1.
 
 ## Results
 
-**Run T** is the `signoff run signoff/ldo.toml` step of `.ci/run` in a clean clone of commit
-5d6546f (an empty HOME, a copy of the shared folder beside it), 2026-12-25: 19 min 16 s on this
-machine's 8 cores (spec 1001 s, faults 149 s), with the five mode blocks in place and enabled; every row met but softstart_dip and model_phase_margin, which stand in
-`signoff/pending` with the fault that rides on the second. The tables below give run T's figures.
-The figures of the design before the modes came from the runs that follow.
-
-**Run U** is `.ci/run` in a clean clone of commit 4d27827, the same circuits as run T (an empty
-HOME, a copy of the shared folder beside it), 2026-12-25: exit 0 in 37 min 58 s on this
-machine's 8 cores, of which three ran `make crossings-modes` alongside for the whole run; 293
-tests passed; ldo SIGNOFF OPEN (its pending rows above), the five drawn leaves SIGNOFF PASS,
-crossings SIGNOFF OPEN (the phase margin at two cold crossings at 3.3 V, pending), mismatch
-SIGNOFF PASS. Unshared, the ldo step took 19 min 16 s (run T) and the leaves, crossings and
-mismatch steps about 10 min on c70ca0a, so CI takes about 30 min on 8 cores, above the 25 min
-aimed at; its CPU time is about 3 hours, within 120 min on 2 cores only with little to spare.
-
-**Run C** is `signoff run signoff/ldo.toml` on commit 35b8cf9 (with `signoff/pending` then listing
-only the datasheet), 2026-12-24: SIGNOFF PASS, 14 min 41 s on this machine's 8 cores. **Run M** is `signoff sim signoff/ldo.toml model` on commit 1c69db9,
-which changed only the model and the benches' printing. **Run D** is the CI run (`.ci/run`, every
-configuration, in a fresh clone with an empty HOME) on commit b03cb10: 20 min 33 s on this
-machine's 8 cores, 285 tests passed, every configuration SIGNOFF PASS, `signoff/pending` empty. Run
-D reproduced every row figure of runs C, L and M and the ground current of run G to the printed
-digits; the lock is compared only outside the clean clone (run C: lock PASS). Source "extracted" means the five
-drawn leaves from their extracted netlists (capacitance only) with ldo_pass and ldo_div as
-schematics and the wire loads between blocks estimated (signoff labels such runs "schematic"
-because two blocks are not drawn); "model" means the Verilog-A model fitted to that corner's block
-runs. "All corners" is the worst over tt, ss_cold (ss, 1.6 V, -40 C) and ff_hot (ff, 3.3 V, 85 C).
+**Run W** is `.ci/run` in a clean clone of commit c65f67e (an empty HOME, a copy of the shared
+folder beside it), 2026-12-25, on this machine's 8 cores with nothing else running: @W_SUMMARY@
+The tables give run W's figures. **Run V** ran the same configurations on commit 2986389, with
+`make crossings-modes` beside it, and measured each bench's CPU time (doc/bench_time.rst); the
+figures of earlier designs and the runs that made them are in doc/datasheet.rst and
+doc/design_review.rst. Source "extracted" means the five drawn leaves from their extracted
+netlists (capacitance only) with the other blocks as schematics and the wire loads between blocks
+estimated (signoff labels such runs "schematic" because not every block is drawn); "model" means
+the Verilog-A model fitted to that corner's block runs. "All corners" is the worst over tt,
+ss_cold (ss, 1.6 V, -40 C) and ff_hot (ff, 3.3 V, 85 C).
 
 | Row | Limit | tt | All corners | Source | Status |
 |---|---|---|---|---|---|
-| regulation_typical: \|VOUT - 1.200 V\| after power-up, code 16 | <= 12 mV | 1.27 mV (0 mA, 4.7 uF) | (tt only) | extracted, run T | met |
-| regulation: the same at every corner | <= 12 mV | 1.27 mV | 1.29 mV (ss_cold, 0 mA, 4.7 uF) | extracted, run T | met |
-| trimmed_accuracy: after trim, 20 mismatch samples | <= 12 mV | 1.42 mV | 1.45 mV (ff_hot) | extracted, run T | met |
-| untrimmed_spread: code 16, 27 C, 3 sigma about the mean | datasheet | -1.87 to +4.43 mV | -1.91 to +4.44 mV | extracted, run T | stretch, printed |
-| dropout at 50 mA, 1.4 V against 1.8 V | <= 1 % | -0.003 % | -0.003 % (ss_cold) | extracted, run T | met |
-| phase_margin: 0 to 50 mA, 4.7 and 22 uF, breaks at FB and V1 | >= 45 deg | 58.3 deg (1 mA, 22 uF) | 47.5 deg (ff_hot, 0 mA, 22 uF) | extracted, run T | met |
-| noise: 10 Hz to 100 kHz at 10 mA | <= 80 uVrms | 34.8 uV | 36.1 uV (ff_hot, 4.7 uF) | extracted, run T | met |
-| noise_stretch | <= 60 uVrms | 34.8 uV | 36.1 uV | extracted, run T | met (stretch) |
-| psr_1k: 1 kHz, 50 mA, 1.8 V | >= 50 dB | 71.0 dB | 70.8 dB (ss_cold, 22 uF) | extracted, run T | met |
-| psr_100k | >= 40 dB | 28.4 dB | 26.9 dB (ss_cold, 4.7 uF) | extracted, run T | missed (stretch) |
-| load_step: 0.5 -> 50 -> 0.5 mA and a second step | <= 40 mV | 15.5 mV | 16.0 mV (ff_hot, 22 uF) | extracted, run T | met |
-| quiescent: no load, from a transient | <= 60 uA | 53.1 uA | (tt only) | extracted, run T | met |
-| model_load_step: model against transistors, worst of four steps | <= 20 % | 4.0 % (22 uF) | 4.6 % (ff_hot, 22 uF) | model and extracted, run T | met |
-| model_phase_margin (project row): the model's worst margin | >= 45 deg | 56.2 deg (4.7 uF) | 26.0 deg (ff_hot, 50 mA) | model, run T | missed, pending |
-| line_transient (project row): VIN 1.6 <-> 3.3 V in 10 us | <= 20 mV | 13.3 mV (50 mA) | 15.8 mV (ss_cold, 50 mA) | extracted, run T | met (stretch) |
+| regulation_typical: \|VOUT - 1.200 V\| after power-up, code 16 | <= 12 mV | 1.27 mV (0 mA, 4.7 uF) | (tt only) | extracted, run W | met |
+| regulation: the same at every corner | <= 12 mV | 1.27 mV | 1.29 mV (ss_cold, 0 mA, 4.7 uF) | extracted, run W | met |
+| trimmed_accuracy: after trim, 20 mismatch samples | <= 12 mV | 1.42 mV | 1.45 mV (ff_hot) | extracted, run W | met |
+| untrimmed_spread: code 16, 27 C, 3 sigma about the mean | datasheet | -1.87 to +4.43 mV | -1.91 to +4.44 mV | extracted, run W | stretch, printed |
+| dropout at 50 mA, 1.4 V against 1.8 V | <= 1 % | -0.003 % | -0.003 % (ss_cold) | extracted, run W | met |
+| phase_margin: 0 to 50 mA, 4.7 and 22 uF, breaks at FB and V1 | >= 45 deg | 58.3 deg (1 mA, 22 uF) | 47.5 deg (ff_hot, 0 mA, 22 uF) | extracted, run W | met |
+| noise: 10 Hz to 100 kHz at 10 mA | <= 80 uVrms | 34.8 uV | 36.1 uV (ff_hot, 4.7 uF) | extracted, run W | met |
+| noise_stretch | <= 60 uVrms | 34.8 uV | 36.1 uV | extracted, run W | met (stretch) |
+| psr_1k: 1 kHz, 50 mA, 1.8 V | >= 50 dB | 71.0 dB | 70.8 dB (ss_cold, 22 uF) | extracted, run W | met |
+| psr_100k | >= 40 dB | 28.4 dB | 26.9 dB (ss_cold, 4.7 uF) | extracted, run W | missed (stretch) |
+| load_step: 0.5 -> 50 -> 0.5 mA and a second step | <= 40 mV | 15.5 mV | 16.0 mV (ff_hot, 22 uF) | extracted, run W | met |
+| quiescent: no load, from a transient | <= 60 uA | 53.1 uA | (tt only) | extracted, run W | met |
+| model_load_step: model against transistors, worst of four steps | <= 20 % | 3.07 % (4.7 uF) | 3.70 % (ff_hot, 4.7 uF) | model and extracted, run W | met |
+| model_phase_margin (project row): the model's worst margin | >= 45 deg | 55.3 deg (4.7 uF) | 52.6 deg (ff_hot, 22 uF) | model, run W | met |
+| line_transient (project row): VIN 1.6 <-> 3.3 V in 10 us | <= 20 mV | 13.3 mV (50 mA) | 15.8 mV (ss_cold, 50 mA) | extracted, run W | met (stretch) |
 
-The modes (project rows of `signoff/ldo.toml`, every corner, from run T, and of
-`signoff/mismatch.toml` from run U; doc/design_review.rst names the earlier single-bench runs P, Q,
-R and S):
+The modes (project rows of `signoff/ldo.toml` and `signoff/mismatch.toml`, every corner, run W):
 
 | Row | Limit | tt | All corners | Source | Status |
 |---|---|---|---|---|---|
-| phase_margin with the modes and N = 26 | >= 45 deg | 58.3 deg (1 mA) | 47.5 deg (ff_hot, 0 mA, 22 uF) | extracted, run T | met |
-| line_transient (project row): VIN 1.6 <-> 3.3 V in 10 us | <= 20 mV | 13.3 mV (50 mA) | 15.8 mV (ss_cold, 50 mA) | extracted, run T | met |
-| current_limit: VOUT pulled to 1.1 V | 75 to 150 mA | 95.5 mA | 86.4 to 107.8 mA | extracted, run T | met |
-| short_circuit: 10 mohm to VSS | 75 to 150 mA | 98.5 mA | 90.0 to 112.1 mA | extracted, run T | met |
-| current_limit_dropout: at VIN 1.4 V | >= 55 mA | 91.9 mA | 84.1 mA (ss_cold) | extracted, run T | met |
-| driver_reach / driver_reach_dropout: limit cut, over the limit | >= 1.35 x | 1.99 / 1.50 x | 1.66 / 1.41 x (ss_cold) | extracted, run T | met |
-| limit_release: after the short | <= 40 mV | 15.2 mV | 20.0 mV (ff_hot) | extracted, run T | met |
+| phase_margin with the modes and N = 26 | >= 45 deg | 58.3 deg (1 mA) | 47.5 deg (ff_hot, 0 mA, 22 uF) | extracted, run W | met |
+| line_transient (project row): VIN 1.6 <-> 3.3 V in 10 us | <= 20 mV | 13.3 mV (50 mA) | 15.8 mV (ss_cold, 50 mA) | extracted, run W | met |
+| current_limit: VOUT pulled to 1.1 V | 75 to 150 mA | 95.5 mA | 86.4 to 107.8 mA | extracted, run W | met |
+| short_circuit: 10 mohm to VSS | 75 to 150 mA | 98.5 mA | 90.0 to 112.1 mA | extracted, run W | met |
+| current_limit_dropout: at VIN 1.4 V | >= 55 mA | 91.9 mA | 84.1 mA (ss_cold) | extracted, run W | met |
+| driver_reach / driver_reach_dropout: limit cut, over the limit | >= 1.35 x | 1.99 / 1.50 x | 1.66 / 1.41 x (ss_cold) | extracted, run W | met |
+| limit_release: after the short | <= 40 mV | 15.2 mV | 19.9 mV (ff_hot) | extracted, run W | met |
 | current_limit_mismatch / short_circuit_mismatch: 20 samples, ss_cold, operating points | 75 to 150 mA | | 80.4 / 83.5 mA lowest | extracted, run U | met |
 | dropout_mismatch: 20 samples, ss_cold | <= 1 % | | -0.0006 % worst | extracted, run U | met |
 | tsd_no_trip_mismatch: 20 samples, ss_cold and ff_hot | >= 125 C | | 136.5 C lowest trip | run U | met |
-| softstart_rise: 10 to 90 % | 0.36 to 1.0 ms | 0.600 ms | 0.564 to 0.602 ms | extracted, run T | met |
-| inrush: above the load, 22 uF | <= 60 mA | 48.8 mA | 48.8 mA (tt) | extracted, run T | met |
-| softstart_monotonic | <= 5 mV | 0.09 mV | 0.30 mV (ff_hot) | extracted, run T | met |
-| softstart_dip: after EN or a brown-out | <= 5 mV | 26.8 mV (50 mA, 4.7 uF) | 584 mV (ff_hot brown-out, 50 mA, 4.7 uF) | extracted, run T | missed, pending |
-| en_rising / en_falling / en_hysteresis | <= 1.0 / >= 0.4 V / >= 50 mV | 0.708 / 0.579 V, 129 mV | 0.774 V (ff_hot) / 0.555 V (ff_hot), 94.8 mV (ss_cold) | extracted, run T | met |
-| en_pin_current / shutdown_current | <= 1 uA | 0.107 / 0.046 uA | 0.482 / 0.392 uA (ff_hot) | extracted, run T | met |
-| discharge_time: 22 uF to 0.1 V | <= 30 ms | 6.88 ms | 8.47 ms (ss_cold) | extracted, run T | met |
-| reverse_current: VIN 1.8 -> 0 V in 1 us, 22 uF | <= 50 mA | 26.7 mA | 27.5 mA (ss_cold) | extracted, run T | met |
-| tsd_trip / tsd_release | 130 to 180 C / 15 to 35 C | 156.5 C / 27 C | 138.5 to 170.5 C / 27 C | extracted, run T | met |
-| tsd_hold_above_release / tsd_hold_below_trip: 1 ms from the edge state | <= 0.5 flips | 0 | 0 | extracted, run T | met |
+| softstart_rise: 10 to 90 % | 0.36 to 1.0 ms | 0.600 ms | 0.564 to 0.602 ms | extracted, run W | met |
+| inrush: above the load, 22 uF | <= 60 mA | 48.8 mA | 48.8 mA (tt) | extracted, run W | met |
+| softstart_monotonic | <= 5 mV | 0.09 mV | 0.30 mV (ff_hot) | extracted, run W | met |
+| softstart_dip_brownout: after VIN returns from 50 us at 1.0 V | <= 5 mV | 1.70 mV (0 mA, 4.7 uF) | 15.0 mV (ff_hot, 0 mA, 4.7 uF); 1.15 mV worst at 50 mA | extracted, run W | missed at no load, pending |
+| softstart_dip_enable: after EN returns from 100 us low | <= 5 mV | 27.2 mV (50 mA, 4.7 uF) | 38.0 mV (ff_hot, 50 mA, 4.7 uF); 0.21 mV worst at no load | extracted, run W | out of reach at load by analysis, pending |
+| line_step_fast: VIN 1.6 <-> 3.3 V in 1 us, soon after power-up and settled, 4.7 uF | <= 40 mV | 30.7 mV (0 mA) | 30.7 mV (tt, 0 mA); HOT never set, no soft-start reset | extracted, run W | met |
+| reverse_hold: VOUT held at 1.2 V by another supply, VIN at 0.5 and 0 V | <= 100 uA | 7.6 mA | 8.6 mA (ff_hot) | extracted, run W | missed, pending |
+| en_rising / en_falling / en_hysteresis | <= 1.0 / >= 0.4 V / >= 50 mV | 0.708 / 0.579 V, 129 mV | 0.774 V (ff_hot) / 0.555 V (ff_hot), 94.8 mV (ss_cold) | extracted, run W | met |
+| en_pin_current / shutdown_current | <= 1 uA | 0.107 / 0.046 uA | 0.482 / 0.392 uA (ff_hot) | extracted, run W | met |
+| discharge_time: 22 uF to 0.1 V | <= 30 ms | 6.88 ms | 8.47 ms (ss_cold) | extracted, run W | met |
+| reverse_current: VIN 1.8 -> 0 V in 1 us, 22 uF | <= 50 mA | 26.7 mA | 27.5 mA (ss_cold) | extracted, run W | met |
+| tsd_trip / tsd_release | 130 to 180 C / 15 to 35 C | 156.5 C / 27 C | 138.5 to 170.5 C / 27 C | extracted, run W | met |
+| tsd_hold_above_release / tsd_hold_below_trip: 1 ms from the edge state | <= 0.5 flips | 0 | 0 | extracted, run W | met |
 
 Every operating-point bench starts Newton from bench/opguess.sp, the node voltages of a solved
 point at ss_cold and 50 mA (`make opguess`); without it the mode blocks sent most points through
@@ -136,25 +122,19 @@ gmin and source stepping, and the trim bench alone outgrew CI's time (doc/failur
 and 68). The nodesets are released before the solution, so each bench still finds its own DC
 point; rerun `make opguess` and commit the file after a change of the circuit's nodes.
 
-Run L is `signoff sim signoff/ldo.toml linestep` on 1c69db9; run C could not judge the
-line_transient row, whose bench fixes VIN at every corner, until the row gave that reason.
-
-The model against the transistors, run M, over the three corners and both capacitors: load step
-3.4 to 7.6 % apart, phase margin within 2.1 deg, noise 4 to 9 % low, PSR at 1 kHz 4.9 to 6.9 dB
-low and at 100 kHz 0.4 to 3.4 dB low (doc/datasheet.rst, "Behavioural model"). Run M predates the
-mode blocks and the N = 26 driver; on the present circuits (run T) the load step agrees within 3.0
-to 4.6 %, and the model's margin at ff_hot (26.0 deg at 50 mA against 85.2 deg on the transistors)
-is open in `signoff/pending`.
+The model against the transistors, run W: the load step agrees within 2.2 to 3.7 % over the three
+corners and both capacitors, and the model's own worst margin is 52.6 deg (ff_hot, 0 mA, 22 uF)
+against 47.5 deg on the transistors at the same point (doc/datasheet.rst, "Behavioural model").
 
 Design targets of this stage (not locked rows):
 
 | Target | Figure | Met |
 |---|---|---|
-| phase margin >= 55 deg at every corner | 47.5 deg worst (ff_hot, 0 mA, 22 uF), run T | no |
+| phase margin >= 55 deg at every corner | 47.5 deg worst (ff_hot, 0 mA, 22 uF), run W | no |
 | phase margin >= 55 deg at every crossing | 36.5 deg worst (ss_cold_hv, 0.5 mA, V1 break), run U; 53.3 deg before the modes (run B) | no |
 | phase margin >= 55 deg over 20 mismatch samples, 0 mA, 1.8 and 3.3 V | 58.1 deg worst, run U | yes |
-| gain margin >= 10 dB | 11.2 dB worst at the corners (ss_cold, 50 mA, 4.7 uF; run T), 9.0 dB at the crossings (ff_cold_hv, 50 mA, 4.7 uF; run U) | no |
-| no-load current <= 54 uA at tt | 53.1 uA, run T | yes |
+| gain margin >= 10 dB | 11.2 dB worst at the corners (ss_cold, 50 mA, 4.7 uF; run W), 9.0 dB at the crossings (ff_cold_hv, 50 mA, 4.7 uF; run U) | no |
+| no-load current <= 54 uA at tt | 53.1 uA, run W | yes |
 | no-load current <= 60 uA in every mismatch sample, 1.8 and 3.3 V | 51.0 to 58.4 uA, run U | yes |
 | power-up error <= 9.6 mV | 4.58 mV worst at the corners (run C), 6.53 mV at the crossings (run B) | yes |
 
@@ -163,7 +143,7 @@ driver clamp threshold 2.90 to 2.95 x I1 (2.5 to 3.5), Rzc 1.16 to 1.38 Mohm (1.
 ratio 2.000 (1.98 to 2.02), Cf/Cc 3.0004 (2.97 to 3.03). Areas: ldo_caps 2.46 x 10^5 um2, ldo_ea
 19,900 um2, ldo_drv 3,600 um2, ldo_buf 3,330 um2, ldo_sense 550 um2. Three planted faults are
 caught: the pass device's length slip (power-up row), a bleeder sized as one unit (the model's
-phase-margin row: 39.5 deg against 57.7 at tt, 4.7 uF, `signoff sim` on a patched copy) and a cut gate strap in the sense mirror
+phase-margin row: 42.1 deg against 55.3 at tt, 4.7 uF, and it fails the row at every corner) and a cut gate strap in the sense mirror
 (LVS). The full per-point figures are in each run's `build/signoff/CONFIG/spec/values.csv` (not
 committed).
 
