@@ -93,9 +93,10 @@ The circuits are the same in all four; only the model and the benches' printing 
 35b8cf9 and 1c69db9. The CI run on commit b03cb10 (``.ci/run`` in a fresh clone, 20 min 33 s, every
 configuration SIGNOFF PASS) reproduced every figure of runs C, G, L and M to the printed digits.
 Run W, ``.ci/run`` on a clean clone of commit c65f67e (2026-12-25), with the mode blocks in place,
-gives the modes' characteristics below and the model's present agreement; the locked rows that the
-table above holds read the same in run W to the printed digits, but for the load step, which now
-starts from its operating point and reads 16.05 mV at worst (16.0 in run C).
+gives the modes' characteristics below and the model's present agreement. The tables of this
+section come from run C, on the design before the mode blocks; with the modes in place the locked
+rows' run W figures are in the README (phase margin 47.5 deg worst at ff_hot, 0 mA, 22 uF, and the
+gain margin 11.2 dB worst, against run C's table below). Those tables were not redone from run W.
 
 .. list-table::
    :header-rows: 1
