@@ -60,7 +60,10 @@ takes Cc's bottom-plate capacitance off V1.
 ## Results
 
 **Run W** is `.ci/run` in a clean clone of commit c65f67e (an empty HOME, a copy of the shared
-folder beside it), 2026-12-25, on this machine's 8 cores with nothing else running: @W_SUMMARY@
+folder beside it), 2026-12-25, on this machine's 8 cores with nothing else running: exit 0 in 19 min 3 s, 120.5 min
+user and 1.9 min sys, so 122.4 core-minutes of CPU (the budget is 130); 309 tests passed; ldo
+SIGNOFF OPEN (its rows in `signoff/pending`), the five drawn leaves SIGNOFF PASS, crossings SIGNOFF
+OPEN (the phase margin at the cold 3.3 V crossings, pending), mismatch SIGNOFF PASS.
 The tables give run W's figures. **Run V** ran the same configurations on commit 2986389, with
 `make crossings-modes` beside it, and measured each bench's CPU time (doc/bench_time.rst); the
 figures of earlier designs and the runs that made them are in doc/datasheet.rst and
@@ -99,9 +102,9 @@ The modes (project rows of `signoff/ldo.toml` and `signoff/mismatch.toml`, every
 | current_limit_dropout: at VIN 1.4 V | >= 55 mA | 91.9 mA | 84.1 mA (ss_cold) | extracted, run W | met |
 | driver_reach / driver_reach_dropout: limit cut, over the limit | >= 1.35 x | 1.99 / 1.50 x | 1.66 / 1.41 x (ss_cold) | extracted, run W | met |
 | limit_release: after the short | <= 40 mV | 15.2 mV | 19.9 mV (ff_hot) | extracted, run W | met |
-| current_limit_mismatch / short_circuit_mismatch: 20 samples, ss_cold, operating points | 75 to 150 mA | | 80.4 / 83.5 mA lowest | extracted, run U | met |
-| dropout_mismatch: 20 samples, ss_cold | <= 1 % | | -0.0006 % worst | extracted, run U | met |
-| tsd_no_trip_mismatch: 20 samples, ss_cold and ff_hot | >= 125 C | | 136.5 C lowest trip | run U | met |
+| current_limit_mismatch / short_circuit_mismatch: 20 samples, ss_cold, operating points | 75 to 150 mA | | 80.4 / 83.5 mA lowest | extracted, run W | met |
+| dropout_mismatch: 20 samples, ss_cold | <= 1 % | | -0.0006 % worst | extracted, run W | met |
+| tsd_no_trip_mismatch: 20 samples, ss_cold and ff_hot | >= 125 C | | 137.5 C lowest trip | extracted, run W | met |
 | softstart_rise: 10 to 90 % | 0.36 to 1.0 ms | 0.600 ms | 0.564 to 0.602 ms | extracted, run W | met |
 | inrush: above the load, 22 uF | <= 60 mA | 48.8 mA | 48.8 mA (tt) | extracted, run W | met |
 | softstart_monotonic | <= 5 mV | 0.09 mV | 0.30 mV (ff_hot) | extracted, run W | met |
@@ -131,20 +134,21 @@ Design targets of this stage (not locked rows):
 | Target | Figure | Met |
 |---|---|---|
 | phase margin >= 55 deg at every corner | 47.5 deg worst (ff_hot, 0 mA, 22 uF), run W | no |
-| phase margin >= 55 deg at every crossing | 36.5 deg worst (ss_cold_hv, 0.5 mA, V1 break), run U; 53.3 deg before the modes (run B) | no |
-| phase margin >= 55 deg over 20 mismatch samples, 0 mA, 1.8 and 3.3 V | 58.1 deg worst, run U | yes |
-| gain margin >= 10 dB | 11.2 dB worst at the corners (ss_cold, 50 mA, 4.7 uF; run W), 9.0 dB at the crossings (ff_cold_hv, 50 mA, 4.7 uF; run U) | no |
+| phase margin >= 55 deg at every crossing | 36.5 deg worst (ss_cold_hv, 0.5 mA, V1 break), run W; 53.3 deg before the modes | no |
+| phase margin >= 55 deg over 20 mismatch samples, 0 mA, 1.8 and 3.3 V | 58.1 deg worst, run W | yes |
+| gain margin >= 10 dB | 11.2 dB worst at the corners (ss_cold, 50 mA, 4.7 uF; run W), 9.0 dB at the crossings (ff_cold_hv, 50 mA, 4.7 uF; run W) | no |
 | no-load current <= 54 uA at tt | 53.1 uA, run W | yes |
-| no-load current <= 60 uA in every mismatch sample, 1.8 and 3.3 V | 51.0 to 58.4 uA, run U | yes |
-| power-up error <= 9.6 mV | 4.58 mV worst at the corners (run C), 6.53 mV at the crossings (run B) | yes |
+| no-load current <= 60 uA in every mismatch sample, 1.8 and 3.3 V | 51.0 to 58.4 uA, run W | yes |
+| power-up error <= 9.6 mV | 1.29 mV worst at the corners, 1.25 mV at the four crossings that the row holds, run W | yes |
 
-The drawn leaves' own rows (run B, circuits unchanged since): amplifier gain 87.3 dB worst (>= 60),
+The drawn leaves' own rows (their configurations in run W): amplifier gain 87.3 dB worst (>= 60),
 driver clamp threshold 2.90 to 2.95 x I1 (2.5 to 3.5), Rzc 1.16 to 1.38 Mohm (1.14 to 1.40), sense
 ratio 2.000 (1.98 to 2.02), Cf/Cc 3.0004 (2.97 to 3.03). Areas: ldo_caps 2.46 x 10^5 um2, ldo_ea
-19,900 um2, ldo_drv 3,600 um2, ldo_buf 3,330 um2, ldo_sense 550 um2. Three planted faults are
-caught: the pass device's length slip (power-up row), a bleeder sized as one unit (the model's
-phase-margin row: 42.1 deg against 55.3 at tt, 4.7 uF, and it fails the row at every corner) and a cut gate strap in the sense mirror
-(LVS). The full per-point figures are in each run's `build/signoff/CONFIG/spec/values.csv` (not
+19,900 um2, ldo_drv 3,600 um2, ldo_buf 3,330 um2, ldo_sense 550 um2. Four planted faults are
+caught in run W: the pass device's length slip (power-up row), a bleeder sized as one unit (the
+model's phase-margin row, 38.8 deg at ff_hot with 22 uF, and below 45 deg at every corner in
+``signoff sim`` runs on a patched copy), the thermal comparator's hysteresis fed back with the
+wrong sign (tsd_release) and a cut gate strap in the sense mirror (LVS). The full per-point figures are in each run's `build/signoff/CONFIG/spec/values.csv` (not
 committed).
 
 ## Commands
