@@ -579,3 +579,15 @@ with the five drawn leaves extracted and the other blocks as schematics.
     crossed its threshold on the ramp, once items 81 and 82 were in; a 2 us limit, as the deck
     had before, runs at the three corners. At sf_cold_lv, ff_hot_lv and ss_pass_bcs the same stop
     remains (doc/crossings.rst), so a DC measure of the thresholds is still wanted (item 87).
+89. **CI past a two-core machine's budget**: every configuration that CI runs took 218 CPU minutes
+    on ae4858e (``python3 -m gloam.benchtime run`` with CI's configurations, other simulations
+    sharing the cores), against 130. Cause: power-ups ahead of figures that an operating point
+    gives (load step, line step, current limit, quiescent current and its 40 mismatch samples, 8 ms
+    of which 0.2 ms was read), trtol = 1 on decks that need no such step, the model bench's fits and
+    transistor runs that no row reads, a 16.5 ms enable record at a 2 us step for a discharge that
+    takes 3 to 12 ms, and AC sweeps at 40 points a decade. Fix: those decks start from their
+    operating points, trtol 7 where no enable edge or power-up is simulated, the model bench's
+    extras behind GLOAM_MODEL_DATASHEET, the discharge in its own deck, 20 points a decade (items
+    76 to 80, 88); doc/bench_time.rst gives each bench's share (run V, 143.7 CPU minutes with the
+    crossing runs of the mode benches beside it), and the CI run on c65f67e took 122.4 CPU minutes
+    with nothing beside it.
