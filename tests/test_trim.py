@@ -110,8 +110,8 @@ def test_garbled_verification_raises():
         trim.trim(read)
 
 
-@pytest.mark.parametrize("log, says", [("ngspice_missing.log", "missing"),
-                                       ("ngspice_garbled.log", "no plausible output voltage")])
+@pytest.mark.parametrize("log, says", [("ngspice_missing.txt", "missing"),
+                                       ("ngspice_garbled.txt", "no plausible output voltage")])
 def test_reading_as_ngspice_prints_it_raises(log, says):
     # ngspice 45 prints an empty value for a vector that is no number, and reads v(c) of a net that
     # does not exist as the speed of light
