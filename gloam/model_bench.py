@@ -185,10 +185,10 @@ def fit_blocks(folder, figures, vdd, temp):
 
     # node a's pole at both operating points, gate capacitances
     # the pole sits near 5 MHz at 0.5 mA and several times higher at 50 mA
+    tables = {name: fit.read(path(name), 6) for name in ("stage_ac_v1.txt", "stage_ac_v1_50.txt")}
     poles = []
     for name, band in (("stage_ac_v1.txt", 30e6), ("stage_ac_v1_50.txt", 100e6)):
-        a = fit.read(path(name), 6)
-        freq, gdrv = fit.complex_columns(a, 0)
+        freq, gdrv = fit.complex_columns(tables[name], 0)
         poles.append(fit.fit_rational(freq[freq <= band], gdrv[freq <= band], 0, 1)[2][0])
     v1op = number(op, "v1_05")
     i7op = float(np.interp(v1op, v1, i7a))
@@ -198,7 +198,7 @@ def fit_blocks(folder, figures, vdd, temp):
     # a floor of i1d / 400 keeps node a within 40 n vt (about 1.5 V) when m7a carries all of i1
     p["i7s"], p["ca"] = fit.fit_node_pole((i7op, poles[0]), (i750, poles[1]), N7 * vt,
                                           p["i1d"] / 400)
-    a = fit.read(path("stage_ac_v1.txt"), 6)
+    a = tables["stage_ac_v1.txt"]
     freq, y = fit.complex_columns(a, 1)
     p["c1d"] = fit.capacitance(freq, -y, (1e4, 1e6))
     p["c1"] = c1_ea + wire["CV1"]
