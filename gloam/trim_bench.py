@@ -68,10 +68,11 @@ def main():
             return 2
     # the first reading is the trim point alone; each later one solves the check points in the same run
     checks = {}
+    readings = []
 
     def read(code):
-        if not checks:
-            checks[None] = []
+        readings.append(code)
+        if len(readings) == 1:
             return solve(code, [TRIM_POINT], f"trim_code{code}")[0]
         values = solve(code, [TRIM_POINT] + CHECK_POINTS, f"check_code{code}")
         checks[code] = values[1:]
