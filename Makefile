@@ -7,11 +7,16 @@ CELLS ?=
 F ?=
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: sim check test layout rules signoff bench block crossings crossings-modes plan datasheet opguess benchtime clean
+.PHONY: sim deps check test layout rules signoff bench block crossings crossings-modes plan datasheet opguess benchtime clean
 
 # the main job: power-up at the typical corner
-sim: layout
+sim: deps layout
 	signoff sim $(CONFIG) startup --corner tt
+
+# what the benches and the layout script import, as .ci/run installs it
+deps:
+	python3 -m pip install --quiet --root-user-action=ignore numpy scipy gdstk matplotlib
+	$(PYTHON_EXE) -m pip install --quiet --root-user-action=ignore gdstk
 
 # what CI runs
 check: test layout rules signoff

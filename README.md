@@ -153,7 +153,7 @@ committed).
 
 ## Commands
 
-    make sim        # the main job: power-up at the typical corner
+    make sim        # the main job: installs the Python packages, then power-up at the typical corner
     make check      # what CI runs: tests, layout, rule script, every signoff configuration
     make layout     # the drawn leaves to build/gds/CELL.gds (never committed)
     make crossings  # outside CI: loop, start-up and block benches at the range crossings
@@ -167,7 +167,7 @@ While designing: `make bench B=stability C=ss_cold` runs one bench at one corner
 
 The project needs **signoff**, its sign-off command (`signoff help`), ngspice 45, OpenVAF, Magic,
 netgen, KLayout with the IHP SG13G2 kit under `$PDK_ROOT`, and NumPy, SciPy, gdstk and matplotlib
-from the package registry (`.ci/run` installs them). Only a last line of **SIGNOFF PASS** from `signoff run` is
+from the package registry (`.ci/run` and `make sim` install them). Only a last line of **SIGNOFF PASS** from `signoff run` is
 signed off; SIGNOFF OPEN means that everything that failed is on the pending list, which is not a
 sign-off.
 
