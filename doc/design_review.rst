@@ -388,6 +388,12 @@ decade and the thermal bench's sweep range, and are covered by the CI run that t
      - serious
      - Open. The shield on VSS or on Metal3 cost ss_cold at 50 mA more than it gained (item 86).
      - crossings row phase_margin
+   * - L3
+     - VIN 3.3 V near 1 mA: the V1 break is below 45 deg at -40 C (every process) and 27 C
+       (typical), loads and a process the crossings row lacks.
+     - serious
+     - Open, as L1 (item 90).
+     - none in CI
    * - C1
      - The model counts M7B's output conductance twice; its margin reads 26.0 deg at ff_hot.
      - serious

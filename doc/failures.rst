@@ -591,3 +591,16 @@ with the five drawn leaves extracted and the other blocks as schematics.
     76 to 80, 88); doc/bench_time.rst gives each bench's share (run V, 143.7 CPU minutes with the
     crossing runs of the mode benches beside it), and the CI run on c65f67e took 122.4 CPU minutes
     with nothing beside it.
+90. **The crossings' phase margin listed as 36.5 deg worst** (signoff/pending, README): the
+    crossings row runs 0, 0.1, 0.5 and 50 mA and has no corner with typical transistors, while the
+    locked row also runs 1 and 10 mA. Near 1 mA at VIN 3.3 V the V1 break's margin is lower than at
+    0.5 mA. **Run X** is the stability bench at 1 mA on commit 7db8c14, 2026-12-26: ``signoff sim
+    signoff/crossings.toml stability --corner C --at iload=1e-3`` at ss_cold_hv and ff_cold_hv, and
+    ``signoff sim signoff/ldo.toml stability --corner tt --at iload=1e-3 --at vdd=3.3``, once at
+    27 C and once with ``--at temp=-40``. It reads 29.5 deg at ss_cold_hv, 32.9 deg at ff_cold_hv,
+    30.7 deg with typical transistors at -40 C and 44.5 deg with typical transistors at 27 C, 4.7
+    and 22 uF within 0.03 deg of each other. Cause: the row's load list leaves out 1 and 10 mA, and
+    the worst of its points was written as the worst of the crossings; the loss of margin itself is
+    L1's, M7B's mirror ratio running with VG through DIBL. Fix: the pending row and the README say
+    where the margin fails and at which loads 36.5 deg and the 1.5 um mirror's 46.8 deg were read;
+    the row's loads are unchanged and it stays pending.

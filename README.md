@@ -17,8 +17,8 @@ The modes (enable with output discharge, soft start, current limit, thermal shut
 reverse-current protection) are transistor blocks, still schematics, held by project rows at
 every corner, and ride through 1 us supply steps. Open, in `signoff/pending`, which CI prints:
 the current out of a collapsed VIN while another supply holds VOUT, the soft start's dip after an
-EN edge at load and after a brown-out at no load, and the phase margin at the cold 3.3 V
-crossings. The datasheet is `doc/datasheet.rst`.
+EN edge at load and after a brown-out at no load, and the phase margin at VIN 3.3 V near 1 mA
+(every process at -40 C, and typical transistors at 27 C). The datasheet is `doc/datasheet.rst`.
 
 ![drawn core](doc/core.png)
 
@@ -134,7 +134,7 @@ Design targets of this stage (not locked rows):
 | Target | Figure | Met |
 |---|---|---|
 | phase margin >= 55 deg at every corner | 47.5 deg worst (ff_hot, 0 mA, 22 uF), run W | no |
-| phase margin >= 55 deg at every crossing | 36.5 deg worst (ss_cold_hv, 0.5 mA, V1 break), run W; 53.3 deg before the modes | no |
+| phase margin >= 55 deg at every crossing | 36.5 deg, the worst of the loads that the crossings row runs (0, 0.1, 0.5 and 50 mA; ss_cold_hv, 0.5 mA, V1 break), run W; lower near 1 mA at 3.3 V, which that row does not run (29.5 deg at ss_cold_hv, 1 mA; run X, doc/failures.rst item 90); 53.3 deg before the modes, at the same loads | no |
 | phase margin >= 55 deg over 20 mismatch samples, 0 mA, 1.8 and 3.3 V | 58.1 deg worst, run W | yes |
 | gain margin >= 10 dB | 11.2 dB worst at the corners (ss_cold, 50 mA, 4.7 uF; run W), 9.0 dB at the crossings (ff_cold_hv, 50 mA, 4.7 uF; run W) | no |
 | no-load current <= 54 uA at tt | 53.1 uA, run W | yes |
