@@ -85,18 +85,22 @@ only) with ldo_pass and ldo_div as schematics and estimated wire loads between t
 reports such runs as "schematic" because two blocks are not drawn. The runs are:
 
 - run C: ``signoff run signoff/ldo.toml`` on commit 35b8cf9, SIGNOFF PASS, 14 min 41 s;
-- run G: ``signoff sim signoff/ldo.toml dropout`` on commit 1c69db9 (ground current);
 - run L: ``signoff sim signoff/ldo.toml linestep`` on commit 1c69db9;
-- run M: ``signoff sim signoff/ldo.toml model`` on commit 1c69db9 (model against transistors).
+- run M: ``signoff sim signoff/ldo.toml model`` on commit 1c69db9 (model against transistors);
+- run Y: ``.ci/run`` on a clean clone of commit 9b1205c, 2026-12-26, with the mode blocks in place
+  (ground current and current efficiency).
 
-The circuits are the same in all four; only the model and the benches' printing changed between
-35b8cf9 and 1c69db9. The CI run on commit b03cb10 (``.ci/run`` in a fresh clone, 20 min 33 s, every
-configuration SIGNOFF PASS) reproduced every figure of runs C, G, L and M to the printed digits.
-Run W, ``.ci/run`` on a clean clone of commit c65f67e (2026-12-25), with the mode blocks in place,
-gives the modes' characteristics below and the model's present agreement. The tables of this
-section come from run C, on the design before the mode blocks; with the modes in place the locked
-rows' run W figures are in the README (phase margin 47.5 deg worst at ff_hot, 0 mA, 22 uF, and the
-gain margin 11.2 dB worst, against run C's table below). Those tables were not redone from run W.
+The circuits are the same in runs C, L and M; only the model and the benches' printing changed
+between 35b8cf9 and 1c69db9. The CI run on commit b03cb10 (``.ci/run`` in a fresh clone,
+20 min 33 s, every configuration SIGNOFF PASS) reproduced every figure of runs C, L and M to the
+printed digits. Run W, ``.ci/run`` on a clean clone of commit c65f67e (2026-12-25), with the mode
+blocks in place, gives the modes' characteristics below and the model's present agreement. The
+tables of this section come from run C, on the design before the mode blocks, except the ground
+current and the current efficiency, which are run Y's: they include the current limit's replica MR,
+one of the pass device's 1000 fingers, which passes 1/1000 of the load current from VIN to VSS,
+about 50 uA at 50 mA. With the modes in place the locked rows' run W figures are in the README
+(phase margin 47.5 deg worst at ff_hot, 0 mA, 22 uF, and the gain margin 11.2 dB worst, against run
+C's table below). The other rows were not redone from run W.
 
 .. list-table::
    :header-rows: 1
@@ -181,18 +185,18 @@ gain margin 11.2 dB worst, against run C's table below). Those tables were not r
      - C
    * - Ground current at 50 mA, bias included
      - VIN 1.8 V
-     - 193.5
-     - 202.1
-     - 211.0
+     - 244.6
+     - 253.2
+     - 262.1
      - uA
-     - G
+     - Y
    * - Current efficiency at 50 mA
      - ILOAD / (ILOAD + ground current), VIN 1.8 V
-     - 99.58
-     - 99.60
-     - 99.61
+     - 99.48
+     - 99.50
+     - 99.51
      - %
-     - G
+     - Y
    * - PSR at 1 kHz
      - 50 mA, VIN 1.8 V
      - 73.0

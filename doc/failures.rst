@@ -604,3 +604,8 @@ with the five drawn leaves extracted and the other blocks as schematics.
     L1's, M7B's mirror ratio running with VG through DIBL. Fix: the pending row and the README say
     where the margin fails and at which loads 36.5 deg and the 1.5 um mirror's 46.8 deg were read;
     the row's loads are unchanged and it stays pending.
+91. **The datasheet's ground current from before the current limit** (run G on 1c69db9): 202.1 uA
+    typical at 50 mA and 1.8 V, taken before ldo_ilim, whose replica MR, one of the pass device's
+    1000 fingers, passes 1/1000 of the load from VIN to VSS, about 50 uA at 50 mA; the section's
+    caveat named only the margins as changed. Fix: the ground current and current efficiency rows
+    take the dropout bench's figures from run Y (doc/datasheet.rst), 244.6 to 262.1 uA.

@@ -64,6 +64,13 @@ folder beside it), 2026-12-25, on this machine's 8 cores with nothing else runni
 user and 1.9 min sys, so 122.4 core-minutes of CPU (the budget is 130); 309 tests passed; ldo
 SIGNOFF OPEN (its rows in `signoff/pending`), the five drawn leaves SIGNOFF PASS, crossings SIGNOFF
 OPEN (the phase margin at the cold 3.3 V crossings, pending), mismatch SIGNOFF PASS.
+**Run Y** is `.ci/run` the same way on commit 9b1205c, 2026-12-26: exit 0 in 35 min 1 s, 227.6 min
+user and 2.3 min sys, 229.9 core-minutes, past the budget; 309 tests passed, the same verdicts. Its
+commits after 7db8c14, whose clean-clone `.ci/run` took 112.7 core-minutes on 2026-12-25, change
+only the Makefile's main job, documents and the reasons of pending rows, and that machine ran about
+half as fast: the ldo stability bench at tt took 122 s of ngspice CPU for its 12 points there,
+against 171 s for 36 points over three corners in doc/bench_time.rst. The datasheet's ground
+current is run Y's.
 The tables give run W's figures. **Run V** ran the same configurations on commit 2986389, with
 `make crossings-modes` beside it, and measured each bench's CPU time (doc/bench_time.rst); the
 figures of earlier designs and the runs that made them are in doc/datasheet.rst and
