@@ -13,7 +13,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 sim: deps layout
 	signoff sim $(CONFIG) startup --corner tt
 
-# what the benches and the layout script import, as .ci/run installs it
+# what the benches, the rule script and the layout script import
 deps:
 	python3 -m pip install --quiet --root-user-action=ignore numpy scipy gdstk matplotlib
 	$(PYTHON_EXE) -m pip install --quiet --root-user-action=ignore gdstk
