@@ -609,3 +609,13 @@ with the five drawn leaves extracted and the other blocks as schematics.
     1000 fingers, passes 1/1000 of the load from VIN to VSS, about 50 uA at 50 mA; the section's
     caveat named only the margins as changed. Fix: the ground current and current efficiency rows
     take the dropout bench's figures from run Y (doc/datasheet.rst), 244.6 to 262.1 uA.
+92. **make sim on a new machine** stopped in the layout step: layout/core.py imports gdstk, which
+    only .ci/run installed. Fix: ``make deps`` installs the Python packages that the benches, the
+    rule script and the layout script import; ``make sim`` runs it first and .ci/run calls it.
+93. **CI past its CPU budget** (runs Y, Z and P in the README): 229.9, 241.3 and 202.3 CPU minutes,
+    the last pinned to two cores, against 130, where the same benches took 112.7 on 7db8c14 the day
+    before. Cause, as far as measured, the machine: no file that CI simulates changed, and one
+    stability point took 5.8 s of ngspice CPU on one core and 7.5 s with eight busy, against 4.75 s
+    a run in doc/bench_time.rst. Saving only the soft-start bench's read vectors instead of ``save
+    all`` (its largest bench, 119 s a point at tt) saved nothing (119.0 s of ngspice CPU either
+    way). Not fixed: the budget would need over a third of CI's simulation cut.

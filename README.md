@@ -64,13 +64,17 @@ folder beside it), 2026-12-25, on this machine's 8 cores with nothing else runni
 user and 1.9 min sys, so 122.4 core-minutes of CPU (the budget is 130); 309 tests passed; ldo
 SIGNOFF OPEN (its rows in `signoff/pending`), the five drawn leaves SIGNOFF PASS, crossings SIGNOFF
 OPEN (the phase margin at the cold 3.3 V crossings, pending), mismatch SIGNOFF PASS.
-**Run Y** is `.ci/run` the same way on commit 9b1205c, 2026-12-26: exit 0 in 35 min 1 s, 227.6 min
-user and 2.3 min sys, 229.9 core-minutes, past the budget; 309 tests passed, the same verdicts. Its
-commits after 7db8c14, whose clean-clone `.ci/run` took 112.7 core-minutes on 2026-12-25, change
-only the Makefile's main job, documents and the reasons of pending rows, and that machine ran about
-half as fast: the ldo stability bench at tt took 122 s of ngspice CPU for its 12 points there,
-against 171 s for 36 points over three corners in doc/bench_time.rst. The datasheet's ground
-current is run Y's.
+**Run Y** is `.ci/run` the same way on commit 9b1205c, 2026-12-26: exit 0 in 35 min 1 s, 229.9
+core-minutes (227.6 user, 2.3 sys); the datasheet's ground current comes from it. **Run Z** is the same on
+commit 839af5d, 2026-12-26, under `env -i` with only PATH, PDK_ROOT and an empty HOME: exit 0 in
+37 min 4 s, 241.3 core-minutes (238.9 user, 2.4 sys). **Run P** is run Z's command pinned to two
+cores (`taskset -c 0,1`): exit 0 in 102 min 47 s, 202.3 core-minutes (200.5 user, 1.8 sys). All
+three passed 309 tests with run W's verdicts, and all three are past the 130 core-minute budget,
+which is not met now. The commits after 7db8c14, whose clean-clone `.ci/run` took 112.7 core-minutes
+on 2026-12-25, change only how the Python packages are installed (Makefile, .ci/run), documents and
+the reasons of pending rows; on this machine on 2026-12-26 one point of the ldo stability bench at
+tt took 5.8 s of ngspice CPU on one core, 6.1 s on two and 7.5 s spread over eight, against 4.75 s a
+run over three corners in doc/bench_time.rst (doc/failures.rst item 93).
 The tables give run W's figures. **Run V** ran the same configurations on commit 2986389, with
 `make crossings-modes` beside it, and measured each bench's CPU time (doc/bench_time.rst); the
 figures of earlier designs and the runs that made them are in doc/datasheet.rst and
